@@ -6,8 +6,8 @@ S {}
 E {}
 T {Estimated wire load: 2 fF a side} 0 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN
-l=0.13u
-w=4u
+l=0.3u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,87 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+from cdc import waveform
+from cdc.word import FRAME_BITS, ratio, word
+
+FULL_SCALE = 2.0  # whole range of r
+
+
+def frame_bits(time, clock, bit, park, vdd, frame=0):
+    """Bits of one frame, sampled at the falling CLK edges of cycles 1 to 127.
+
+    Cycle 0 is the one whose falling edge sees the park signal high. frame counts
+    the completed park cycles to skip, so frame=1 reads the second conversion.
+    """
+    half = vdd / 2
+    falls = waveform.crossings(time, clock, half, "fall")
+    parked = waveform.sample(time, park, falls) > half
+    starts = [index for index in np.nonzero(parked)[0] if index == 0 or not parked[index - 1]]
+    if len(starts) <= frame:
+        raise ValueError(f"found {len(starts)} park cycles, frame {frame} needs {frame + 1}")
+    first = starts[frame] + 1
+    last = first + FRAME_BITS
+    if last > len(falls):
+        raise ValueError(f"frame {frame} is cut off after {len(falls) - first} of {FRAME_BITS} bits")
+    if np.any(parked[first:last]):
+        raise ValueError(f"frame {frame} is parked again before its last bit")
+    levels = waveform.sample(time, bit, falls[first:last])
+    if np.any(np.abs(levels - half) < 0.2 * vdd):
+        raise ValueError("a bit sits near mid-rail at its falling edge")
+    return [int(level > half) for level in levels]
+
+
+def expected_ratio(sensor_ff, parasitic_ff, offset_ff, reference_ff):
+    """r from the kit's capacitances: (Cx + Cp - Coff) / Cref."""
+    if reference_ff <= 0:
+        raise ValueError(f"reference capacitance must be positive, got {reference_ff}")
+    return (sensor_ff + parasitic_ff - offset_ff) / reference_ff
+
+
+def error_pct(measured, expected):
+    return 100.0 * abs(measured - expected) / FULL_SCALE
+
+
+def read_figures(log_path, names):
+    try:
+        text = open(log_path).read()
+    except OSError as error:
+        raise ValueError(f"cannot read {log_path}: {error}") from error
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise ValueError(f"{log_path} has no line '{name} = ...'")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError as error:
+            raise ValueError(f"{name} in {log_path} is not a number: {found[-1]}") from error
+    return figures
+
+
+def main(folder):
+    capacitances = read_figures(os.path.join(folder, "run.log"),
+                                ["vdd_v", "cx_ff", "cp_ff", "coff_ff", "cref_ff"])
+    columns = waveform.read_wrdata(os.path.join(folder, "conversion.dat"), ["clk", "bit", "park2"])
+    bits = frame_bits(columns["time"], columns["clk"], columns["bit"], columns["park2"],
+                      capacitances["vdd_v"])
+    measured = ratio(bits)
+    expected = expected_ratio(capacitances["cx_ff"], capacitances["cp_ff"],
+                              capacitances["coff_ff"], capacitances["cref_ff"])
+    print(f"word = {word(bits)}")
+    print(f"density = {sum(bits) / len(bits):.4f}")
+    print(f"ratio = {measured:.5f}")
+    print(f"ratio_kit = {expected:.5f}")
+    print(f"sensor_ff = {measured * capacitances['cref_ff'] + capacitances['coff_ff']:.2f}")
+    print(f"error_pct = {error_pct(measured, expected):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except ValueError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)
