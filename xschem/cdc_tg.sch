@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Estimated wire load: 2 fF a side} 0 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN
 l=0.3u
 w=6u
@@ -33,4 +32,12 @@ C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=EN}
 C {devices/ipin.sym} -200 -140 0 0 {name=p4 lab=EN_N}
 C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
-C {devices/capa.sym} 200 -60 0 0 {name=CWA value=2f}
+C {sg13g2_pr/cap_cpara.sym} 200 -60 0 0 {name=CWA model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 200 -90 0 1 {name=l9 lab=A}
+C {devices/lab_pin.sym} 200 -30 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 -60 0 0 {name=CWB model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 280 -90 0 1 {name=l11 lab=B}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=l12 lab=VSS}
+T {route, 2 fF a side} 200 0 0 0 0.2 0.2 {}
+T {L 0.3u lowers the NMOS threshold for mid-rail nodes at ss -40 C} 60 10 0 0 0.2 0.2 {}
+T {PMOS minimum L, W for 475 Ohm at VREF at ss -40 C} 60 -100 0 0 0.2 0.2 {}
