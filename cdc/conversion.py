@@ -13,13 +13,14 @@ FULL_SCALE = 2.0  # whole range of r
 def frame_bits(time, clock, bit, park, vdd, frame=0):
     """Bits of one frame, sampled at the falling CLK edges of cycles 1 to 127.
 
-    Cycle 0 is the one whose falling edge sees the park signal high. frame counts
-    the completed park cycles to skip, so frame=1 reads the second conversion.
+    Cycle 0 is the last cycle of a run of parked cycles (the enable wait parks the
+    loop too). frame counts the conversions to skip, so frame=1 reads the second.
     """
     half = vdd / 2
     falls = waveform.crossings(time, clock, half, "fall")
     parked = waveform.sample(time, park, falls) > half
-    starts = [index for index in np.nonzero(parked)[0] if index == 0 or not parked[index - 1]]
+    starts = [index for index in np.nonzero(parked)[0]
+              if index + 1 < len(parked) and not parked[index + 1]]
     if len(starts) <= frame:
         raise ValueError(f"found {len(starts)} park cycles, frame {frame} needs {frame + 1}")
     first = starts[frame] + 1

@@ -17,7 +17,10 @@ def synthetic_run(bits, park_cycles=(0,), extra_cycles=2, step=2e-9):
     clock = np.where(phase < 0.5, VDD, 0.0)
     park = np.where(np.isin(cycle, park_cycles), VDD, 0.0)
     level = np.zeros_like(time)
-    start = min(park_cycles) + 1
+    start = min(park_cycles)
+    while start + 1 in park_cycles:
+        start += 1
+    start += 1
     for index, bit in enumerate(bits):
         inside = (cycle == start + index) & (phase > 0.1)
         level[inside] = VDD * bit
@@ -33,6 +36,12 @@ def test_bits_and_word_of_a_known_frame():
     found = conversion.frame_bits(time, clock, level, park, VDD)
     assert found == bits
     assert word(found) == sum((128 - k) * b for k, b in enumerate(bits))
+
+
+def test_frame_starts_after_the_last_cycle_of_the_enable_wait():
+    bits = [0] * 60 + [1] * 67
+    time, clock, level, park = synthetic_run(bits, park_cycles=tuple(range(33)))
+    assert conversion.frame_bits(time, clock, level, park, VDD) == bits
 
 
 def test_second_frame_is_read_after_its_park_cycle():

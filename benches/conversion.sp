@@ -1,0 +1,146 @@
+conversion of one frame on transistors, control logic in Icarus
+.include $ROOT/spice/cdc_int1_net.sp
+.include $ROOT/spice/cdc_int1.sp
+.include $ROOT/spice/cdc_int2_net.sp
+.include $ROOT/spice/cdc_int2.sp
+.include $ROOT/spice/cdc_modulator.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param period=195.3125n
+.param span=0.5
+.param cbase=2p
+.param cpar=0.5p
+
+* SUPPLIES
+* Every rail ramps up from zero in 0.5 us, so the operating point is the trivial one
+* and the bias start-up is exercised. The macro's analog and logic rails are
+* measured apart from the bench drivers.
+vana vdd_src 0 pwl(0 0 0.5u {vdd})
+rana vdd_src vdda 0.2
+vdig vddd_src 0 pwl(0 0 0.5u {vdd})
+rdig vddd_src vddd 0.2
+vbench vddb 0 pwl(0 0 0.5u {vdd})
+vref vref_src 0 pwl(0 0 0.5u {vref})
+rref vref_src vref 100
+
+* SENSOR
+* Cx = Cbase + span x 2 pF through 1 kOhm, 0.5 pF of parasitic at the pin
+.param csense={cbase+span*2p}
+.param wsense={(-0.16 + sqrt(0.0256 + 6*csense*1e15))/3*1e-6}
+.param wpar={(-0.16 + sqrt(0.0256 + 6*cpar*1e15))/3*1e-6}
+xcx sensor_cap 0 cap_cmim w={wsense} l={wsense}
+xrs sense sensor_cap 0 rppd w=1e-6 l=3.58e-6
+xcp sense 0 cap_cmim w={wpar} l={wpar}
+
+* CLOCK AND CONTROL PINS
+vclk clk_src 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+xclk clk clk_src vddb 0 sg13g2_inv_1
+vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
+xrst rst_n rst_src vddb 0 sg13g2_buf_1
+xen en vddb vddb 0 sg13g2_buf_1
+xstart start vddb vddb 0 sg13g2_buf_1
+* nominal codes OFFSET = 29, GAIN = 7
+roff5 offset5 0 1k
+roff4 offset4 vddb 1k
+roff3 offset3 vddb 1k
+roff2 offset2 vddb 1k
+roff1 offset1 0 1k
+roff0 offset0 vddb 1k
+rgain3 gain3 0 1k
+rgain2 gain2 vddb 1k
+rgain1 gain1 vddb 1k
+rgain0 gain0 vddb 1k
+
+* MODULATOR
+xmod sense vref clk park1 park2 en offset5 offset4 offset3 offset2 offset1 offset0
++ gain3 gain2 gain1 gain0 bit vdda 0 cdc_modulator
+
+* LOGIC
+* The control runs from its RTL in Icarus. Kit buffers sit on both sides of the
+* bridges, so the modulator sees CMOS edges and loads.
+xbi1 clk_b clk vddd 0 sg13g2_buf_1
+xbi2 rst_n_b rst_n vddd 0 sg13g2_buf_1
+xbi3 en_b en vddd 0 sg13g2_buf_1
+xbi4 start_b start vddd 0 sg13g2_buf_1
+xbi5 bit_b bit vddd 0 sg13g2_buf_1
+ain [clk_b rst_n_b en_b start_b bit_b] [clk_d rst_n_d en_d start_d bit_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [clk_d rst_n_d en_d start_d bit_d]
++ [park1_d park2_d bit_out_d frame_bit_d
++  data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d
++  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=10p
+aout [park1_d park2_d bit_out_d] [park1_a park2_a bit_out_a] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+xbo1 park1 park1_a vddd 0 sg13g2_buf_2
+xbo2 park2 park2_a vddd 0 sg13g2_buf_2
+xbo3 bit_out bit_out_a vddd 0 sg13g2_buf_1
+cbitout bit_out 0 50f
+
+* KIT CAPACITANCES AT THIS CORNER
+* Bare capacitor replicas, stepped by VREF, give the charge ratio that the reading must
+* match. The arrays are counted from their units at nominal codes (OFFSET 29: fixed part
+* of four 19.1 um plates and 29 units of 5.42 um; GAIN 7: two 19.27 um plates and 7
+* units of 3.48 um); tests/test_arrays.py holds these counts to the schematics.
+vstep step 0 pwl(0 0 0.6u 0 0.601u {vref})
+vcx_meas step cx_top 0
+xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
+vcp_meas step cp_top 0
+xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
+vfo_meas step fo_top 0
+xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
+vuo_meas step uo_top 0
+xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
+vfr_meas step fr_top 0
+xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
+vur_meas step ur_top 0
+xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
+.csparam vref_v={vref}
+.csparam vdd_v={vdd}
+
+.control
+set num_threads=1
+option method=gear
+save clk bit park2
+save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
+save xmod.v1 xmod.v2 xmod.xint1.sum i(vana)
+tran 2n 33u
+
+* kit capacitances, charge over the VREF step
+meas tran q_cx integ i(vcx_meas) from=0.55u to=0.75u
+meas tran q_cp integ i(vcp_meas) from=0.55u to=0.75u
+meas tran q_fo integ i(vfo_meas) from=0.55u to=0.75u
+meas tran q_uo integ i(vuo_meas) from=0.55u to=0.75u
+meas tran q_fr integ i(vfr_meas) from=0.55u to=0.75u
+meas tran q_ur integ i(vur_meas) from=0.55u to=0.75u
+let cx_ff = abs(q_cx) / vref_v * 1e15
+let cp_ff = abs(q_cp) / vref_v * 1e15
+let coff_ff = (4 * abs(q_fo) + 29 * abs(q_uo)) / vref_v * 1e15
+let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e15
+echo "vdd_v = $&vdd_v"
+echo "cx_ff = $&cx_ff"
+echo "cp_ff = $&cp_ff"
+echo "coff_ff = $&coff_ff"
+echo "cref_ff = $&cref_ff"
+
+* integrator levels, cycle 1 starts where PARK2 falls
+let half = vdd_v / 2
+meas tran t_cycle1 when v(park2)=half fall=1
+let t_cycle21 = t_cycle1 + 20 * 195.3125e-9
+let t_end = t_cycle1 + 127 * 195.3125e-9
+meas tran v1_max max xmod.v1 from=t_cycle1 to=t_end
+meas tran v1_min min xmod.v1 from=t_cycle1 to=t_end
+meas tran v2_max max xmod.v2 from=t_cycle1 to=t_end
+meas tran v2_min min xmod.v2 from=t_cycle1 to=t_end
+meas tran v1_max_early max xmod.v1 from=t_cycle1 to=t_cycle21
+meas tran v1_min_early min xmod.v1 from=t_cycle1 to=t_cycle21
+meas tran v2_max_early max xmod.v2 from=t_cycle1 to=t_cycle21
+meas tran v2_min_early min xmod.v2 from=t_cycle1 to=t_cycle21
+meas tran sum1_min min xmod.xint1.sum from=t_cycle1 to=t_end
+meas tran i_ana avg i(vana) from=t_cycle1 to=t_end
+let analog_uw = -i_ana * vdd_v * 1e6
+echo "analog_uw = $&analog_uw"
+
+wrdata conversion.dat v(clk) v(bit) v(park2)
+rusage time
+.endc
+.end

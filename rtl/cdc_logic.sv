@@ -1,0 +1,43 @@
+// Logic of the converter, joining the conversion control and the decimator.
+`timescale 1ns / 1ps
+
+module cdc_logic (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        EN,
+    input  logic        START,
+    input  logic        BIT,
+    output logic        PARK1,
+    output logic        PARK2,
+    output logic        BIT_OUT,
+    output logic        FRAME_BIT,
+    output logic [15:0] DATA,
+    output logic        VALID
+);
+
+    logic done;
+
+    cdc_ctrl ctrl (
+        .CLK      (CLK),
+        .RST_N    (RST_N),
+        .EN       (EN),
+        .START    (START),
+        .BIT      (BIT),
+        .PARK1    (PARK1),
+        .PARK2    (PARK2),
+        .BIT_OUT  (BIT_OUT),
+        .FRAME_BIT(FRAME_BIT),
+        .VALID    (done)
+    );
+
+    cdc_decim decim (
+        .CLK      (CLK),
+        .RST_N    (RST_N),
+        .BIT      (BIT_OUT),
+        .FRAME_BIT(FRAME_BIT),
+        .DONE     (done),
+        .DATA     (DATA),
+        .VALID    (VALID)
+    );
+
+endmodule

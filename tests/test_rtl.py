@@ -1,0 +1,93 @@
+import os
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cdc.word import FRAME_BITS, word
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / name for name in ("cdc_ctrl.sv", "cdc_decim.sv", "cdc_logic.sv")]
+BENCH = ROOT / "tests" / "cases" / "tb_cdc_logic.sv"
+
+
+def frames():
+    rng = random.Random(7)
+    return [
+        [0] * FRAME_BITS,
+        [1] * FRAME_BITS,
+        [1, 0] * 63 + [1],
+        [rng.randint(0, 1) for _ in range(FRAME_BITS)],
+        [1] + [0] * (FRAME_BITS - 1),
+        [0] * (FRAME_BITS - 1) + [1],
+        [rng.randint(0, 1) for _ in range(FRAME_BITS)],  # aborted by EN
+        [0, 0, 1] * 42 + [1],
+    ]
+
+
+def run_bench(work, sources):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+
+    # bit k of a frame is bit k of the binary word, so the string is reversed
+    patterns = frames()
+    (work / "frames.mem").write_text("".join(
+        "".join(str(bit) for bit in reversed(bits)) + "\n" for bits in patterns))
+    (work / "words.mem").write_text("".join(f"{word(bits):04x}\n" for bits in patterns))
+
+    binary = work / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(binary), *map(str, sources), str(BENCH)],
+                   check=True, cwd=work, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(binary), "+frames=frames.mem", "+words=words.mem"],
+                         check=True, cwd=work, capture_output=True, text=True)
+    return run.stdout
+
+
+@pytest.fixture(scope="module")
+def bench_output(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("rtl"), SOURCES)
+
+
+def test_gate_netlist(tmp_path):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    if not kit.is_dir():
+        pytest.fail(f"no standard-cell models in {kit}")
+    subprocess.run(["yosys", "-q", "-c", "scripts/synth_logic.tcl"], check=True, cwd=ROOT,
+                   capture_output=True, env={**os.environ, "PDK_ROOT": str(kit.parents[3])})
+    gates = ROOT / "build" / "logic" / "cdc_logic_gates.v"
+    output = run_bench(tmp_path, [kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v", gates])
+    assert figures(output, "failures") == [0], output
+    assert figures(output, "words_checked") == [7]
+    assert figures(output, "unknown_outputs") == [0]
+
+
+def figures(text, name):
+    return [int(value) for value in re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)]
+
+
+def test_no_failures(bench_output):
+    assert "FAIL" not in bench_output, bench_output
+    assert figures(bench_output, "failures") == [0]
+
+
+def test_outputs_known_after_reset(bench_output):
+    assert figures(bench_output, "unknown_outputs") == [0]
+
+
+def test_enable_wait(bench_output):
+    # cycle 0 starts on the 33rd rising edge after reset or EN, PARK2 falls on the 34th
+    assert figures(bench_output, "first_park2_fall_edge") == [34, 34]
+
+
+def test_frame_length(bench_output):
+    assert figures(bench_output, "frame_cycles") == [128]
+
+
+def test_every_completed_word_checked(bench_output):
+    assert figures(bench_output, "words_checked") == [7]
