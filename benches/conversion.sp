@@ -102,7 +102,7 @@ set num_threads=1
 option method=gear
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
-save xmod.v1 xmod.v2 xmod.xint1.sum i(vana)
+save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
 tran 2n 33u
 
 * kit capacitances, charge over the VREF step
@@ -137,8 +137,11 @@ meas tran v2_max_early max xmod.v2 from=t_cycle1 to=t_cycle21
 meas tran v2_min_early min xmod.v2 from=t_cycle1 to=t_cycle21
 meas tran sum1_min min xmod.xint1.sum from=t_cycle1 to=t_end
 meas tran i_ana avg i(vana) from=t_cycle1 to=t_end
+meas tran i_dig avg i(vdig) from=t_cycle1 to=t_end
 let analog_uw = -i_ana * vdd_v * 1e6
+let interface_uw = -i_dig * vdd_v * 1e6
 echo "analog_uw = $&analog_uw"
+echo "interface_uw = $&interface_uw"
 
 wrdata conversion.dat v(clk) v(bit) v(park2)
 rusage time

@@ -1,5 +1,4 @@
 import os
-import random
 import re
 import shutil
 import subprocess
@@ -7,44 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from cdc.word import FRAME_BITS, word
+from cdc import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("cdc_ctrl.sv", "cdc_decim.sv", "cdc_logic.sv")]
-BENCH = ROOT / "tests" / "cases" / "tb_cdc_logic.sv"
-
-
-def frames():
-    rng = random.Random(7)
-    return [
-        [0] * FRAME_BITS,
-        [1] * FRAME_BITS,
-        [1, 0] * 63 + [1],
-        [rng.randint(0, 1) for _ in range(FRAME_BITS)],
-        [1] + [0] * (FRAME_BITS - 1),
-        [0] * (FRAME_BITS - 1) + [1],
-        [rng.randint(0, 1) for _ in range(FRAME_BITS)],  # aborted by EN
-        [0, 0, 1] * 42 + [1],
-    ]
+SOURCES = rtl_bench.SOURCES
 
 
 def run_bench(work, sources):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-
-    # bit k of a frame is bit k of the binary word, so the string is reversed
-    patterns = frames()
-    (work / "frames.mem").write_text("".join(
-        "".join(str(bit) for bit in reversed(bits)) + "\n" for bits in patterns))
-    (work / "words.mem").write_text("".join(f"{word(bits):04x}\n" for bits in patterns))
-
-    binary = work / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(binary), *map(str, sources), str(BENCH)],
-                   check=True, cwd=work, capture_output=True)
-    run = subprocess.run(["vvp", "-n", str(binary), "+frames=frames.mem", "+words=words.mem"],
-                         check=True, cwd=work, capture_output=True, text=True)
-    return run.stdout
+    return rtl_bench.run(work, sources)
 
 
 @pytest.fixture(scope="module")
