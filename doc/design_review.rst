@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+They worked concrete cases through it and reported the faults below, each with its failing case.
+The second part holds the cases of a later review of the plan, checked against the first-cut
+circuits. "Not yet covered" means that the fix is in the design but no test or run shows it yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - In phi2 of cycle 0 the input branches integrated with the previous frame's bit, and C3
+       sampled the shorted V1 while Cls still removed Vstart. Mid-span moved by about 0.8% FS.
+     - blocking
+     - Cycle 0 parks every input branch: X2 stays low and G grounds the top plates, only Cs1 and
+       Cs2 act (R1, S1D, K2), and the cycle-0 bit is dropped.
+     - Not yet covered: two back-to-back conversions after frames that end on opposite bits.
+       The conversion bench prints V1 and V2 extremes over the frame.
+   * - R2
+     - The plate-swap DAC pulled a plate 0.9 V below ground for y = -1.
+     - blocking
+     - The top plate of every branch sits at VSS before it reaches a summing node. The bit selects
+       which phase drives the bottom plate to VREF (cdc_ref_array, C6 in cdc_int2_net).
+     - Not yet covered: a transient of each DAC branch for both bits.
+   * - R3
+     - The op-amp gain row was budgeted as loop gain, and a bench with its loop broken at DC leaves
+       V1 at a rail.
+     - blocking
+     - The row is the op-amp's open-loop gain at V1 = Vstart, measured with a Tian probe that keeps
+       both loads and a DC servo that holds V1.
+     - opamp1_loop at every corner; the same bench with an ideal 60 dB amplifier.
+   * - R4
+     - Phase margin set in phi1 leaves about 39 deg in phi2.
+     - blocking
+     - Compensation is checked in both phases at full span with the sensor resistance in the loop,
+       and the row takes the worse phase.
+     - opamp1_loop, both phases.
+   * - R5
+     - The conversion bench could not finish inside CI with kit flip-flops for the control.
+     - blocking
+     - The control runs from its RTL in Icarus through d_cosim, with kit buffers at the analog side.
+     - The conversion bench prints its CPU time; the CI time is recorded in the README.
+   * - R6
+     - A one-pass trim from overloaded readings left 2.3 to 9.7% FS.
+     - blocking
+     - The trim iterates inside abs(r) <= 0.85.
+     - Not yet covered: the trim is not built.
+   * - R7
+     - Post-trim budget used nominal step sizes.
+     - major
+     - Drift at slow budgeted at 0.15% FS.
+     - Not yet covered: the trim is not built.
+   * - R8
+     - The sensor path's settling was not budgeted.
+     - major
+     - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
+       still missing at the end of phi2.
+     - settling at slow, -40 and 85 C, spans 0 and 1 with a 3 pF base, both bits.
+   * - R9
+     - On-chip capacitance at SENSE reads as sensor capacitance.
+     - major
+     - NMOS alone to the summing node and PMOS alone to VREF keep SENSE near 10 fF.
+     - Not yet covered: the shift for 20 fF added at SENSE.
+   * - R10
+     - The power row left the decimator out.
+     - major
+     - A power bench adds the logic as kit cells, fed with the conversion's bits.
+     - Not yet covered: the power bench.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A reset control launched on the rising edge overlaps phi1 of cycle 1 for the clock-to-output
+       delay, so the reset switch shorts Cint1 again.
+     - blocking
+     - PARK1, which gates phi1 signals, is launched on the falling edge and PARK2, which gates phi2
+       signals, on the rising edge, so each changes while the phase it gates is low.
+     - The conversion bench runs the control with kit buffers and bridge delays. Routed delays
+       wait for the flow.
+   * - S2
+     - Offset and DAC plates falling 0.9 V in phi2 pull summing node 1 below ground before the
+       sensor's charge arrives, and off switches leak.
+     - major
+     - Narrow pull-down switches limit the slope of every falling bottom plate.
+     - The conversion bench prints the lowest voltage of summing node 1.
+   * - S3
+     - The offset array cannot centre a 1 pF sensor with little parasitic capacitance at wcs.
+     - major
+     - Open.
+     - Listed in signoff/pending.
+   * - S4
+     - The swing bench was centred on Vstart instead of mid-rail.
+     - major
+     - The servo holds V1 at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V.
+     - opamp1_swing.

@@ -1,0 +1,90 @@
+# raiment-cdc
+
+raiment-cdc is a capacitance-to-digital converter macro for a low-power microcontroller on IHP
+SG13G2. A grounded sensor capacitance Cx is the input branch of a second-order incremental
+switched-capacitor delta-sigma modulator. Every conversion of 128 cycles of the 5.12 MHz clock
+(25 us) gives a 16-bit word D for the charge ratio
+
+    r = (Cx - Coff) / Cref = (2 D - 8255) / 8001,   one code = 0.31 fF
+
+where Coff comes from a 6-bit offset array (OFFSET, nominal 29) and Cref from a 4-bit reference
+array (GAIN, nominal 7), both trimmed once in production. The macro runs from the 1.2 V core rail
+(1.08 to 1.32 V) over -40 to 85 C, with a 0.9 V reference VREF.
+
+Both summing nodes sit at VSS and both op-amps have PMOS input pairs biased at ground. Every
+branch moves a plate only between VREF and VSS, so every packet is C VREF and the reading is
+ratiometric to VREF for any supply. Start capacitors place both integrators near mid-rail in the
+reset cycle, and a level-shift capacitor removes the start level from the second integrator.
+
+## Block diagram
+
+```
+            VREF (100 Ohm, 30 pF on chip)
+              |
+ SENSE --o  cdc_int1 ------------- V1 --- cdc_int2 ---- V2 --- cdc_comparator --- BIT
+ (Cx to  |  sensor switches,              C3, Cls, C6,          StrongARM + SR latch
+  VSS)   |  Cint1 14 pF, Cs1,             Cint2 4 pF, Cs2,           |
+         |  cdc_offset_array (OFFSET)     cdc_opamp2                 |
+         |  cdc_ref_array + DAC (GAIN)                               |
+         |  cdc_opamp1                                               |
+         |        ^                     ^                            v
+         |        |  P1 P2 P1D P2D R1 S1D X2 G K2                cdc_ctrl --- PARK1 PARK2
+         |   cdc_clockgen <------------------------------------- cdc_decim -- DATA[15:0] VALID
+         |   cdc_bias (EN, IBP1, IBP2, VTH)               CLK, RST_N, EN, START
+```
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | core rail, 1.08 to 1.32 V |
+| VREF | input | 0.9 V reference, every packet is C VREF |
+| SENSE | analog | sensor pin, sensor to VSS |
+| CLK | input | 5.12 MHz conversion clock, phi1 while high |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | bias, op-amps and comparator on |
+| START | input | conversions run back to back while high |
+| OFFSET[5:0] | input | offset code, nominal 29 |
+| GAIN[3:0] | input | reference code, nominal 7 |
+| DATA[15:0] | output | D of the last conversion |
+| VALID | output | one-cycle strobe when DATA changes |
+| BIT | output | modulator bit stream, for test |
+
+After EN rises or RST_N is released the control waits 32 cycles before the first conversion.
+Cycle 0 of each conversion resets both integrators and parks every input branch. The bit strobed
+in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA
+tools and the IHP PDK under PDK_ROOT):
+
+    make convert SPAN=0.5     # one conversion on transistors at typical; prints D, r and Cx
+    make test                 # builds everything, runs pytest and the sign-off
+
+`make convert` takes about 16 minutes of one core. It prints the word, the ratio, the sensor
+capacitance that the ratio implies and the ratio computed from the PDK's capacitances.
+
+The sign-off tool `signoff` is required; it is installed on this project's machines and is not part
+of the repository. It judges every figure against signoff/cdc.limits.toml, which is a copy of the
+locked limits. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
+failed nothing but the items of signoff/pending, which lists every row not met or not built yet
+with its reason and best figure. `make test` prints that list at the end.
+
+CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells (op-amps, comparator, clock generator, bias, switch, trim arrays) |
+| spice/ | hand-written levels above: integrator networks, integrators, modulator |
+| rtl/ | control, decimator and their top level in SystemVerilog |
+| benches/ | ngspice decks of every row |
+| cdc/ | measurement code in Python (word, conversion, power, logic testbench) |
+| scripts/ | Yosys synthesis of the logic to sg13g2 standard cells |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
+| doc/ | design review, datasheet notes and one note for each design failure |
