@@ -81,7 +81,7 @@ cbitout bit_out 0 50f
 * match. The arrays are counted from their units at nominal codes (OFFSET 29: fixed part
 * of four 19.1 um plates and 29 units of 5.42 um; GAIN 7: two 19.27 um plates and 7
 * units of 3.48 um); tests/test_arrays.py holds these counts to the schematics.
-vstep step 0 pwl(0 0 0.6u 0 0.601u {vref})
+vstep step 0 pwl(0 0 0.6u 0 0.61u {vref})
 vcx_meas step cx_top 0
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
 vcp_meas step cp_top 0
@@ -99,7 +99,10 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 
 .control
 set num_threads=1
-option method=gear
+* The bridges would cut trtol to 1 for the whole circuit and slow the run by a third;
+* 7 is the default of a circuit without them.
+set xtrtol=7
+option method=gear rshunt=1e12
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)

@@ -29,9 +29,13 @@ xtopsum TOP X2 SUM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xtopgnd TOP G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xwtop TOP VSS cparasitic c=15f
 
-* C3 samples V1 on its bottom plate in phi1 and drops it to VSS in phi2
-xc3sa V1 C3B P1D P1D_N VDD VSS cdc_tg       ; two gates: V1 sits near mid-rail, where
-xc3sb V1 C3B P1D P1D_N VDD VSS cdc_tg       ; both halves are weak at ss -40 C
+* C3 samples V1 on its bottom plate in phi1 and drops it to VSS in phi2.
+* The 10 kOhm slows the step that the empty C3 puts on V1 to about 11 ns, which op-amp 1
+* follows. A faster step pulls summing node 1 about 0.3 V below VSS through Cint1, and
+* the switches there then leak about 30 fF worth of charge into it every cycle.
+xr3 V1 C3R VSS rppd w=0.5e-6 l=19e-6
+xc3sa C3R C3B P1D P1D_N VDD VSS cdc_tg       ; two gates: V1 sits near mid-rail, where
+xc3sb C3R C3B P1D P1D_N VDD VSS cdc_tg       ; both halves are weak at ss -40 C
 xc3dn C3B P2D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xwc3 C3B VSS cparasitic c=15f
 

@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 100 -250 0 0 {name=l4 lab=P1D_N}
 C {devices/lab_pin.sym} 140 -220 0 1 {name=l5 lab=DF}
 C {devices/lab_pin.sym} 140 -250 0 1 {name=l6 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -150 0 0 {name=MNF
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {narrow, so the plate falls no faster than op-amp 1 follows} 160 -130 0 0 0.2 0.2 {}
+T {L 0.5u: about 100 uA saturated, so the plate ramps over 10 ns and summing node 1 never dips below VSS} 160 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -180 0 1 {name=l7 lab=DF}
 C {devices/lab_pin.sym} 100 -150 0 0 {name=l8 lab=P2D}
 C {devices/lab_pin.sym} 140 -120 0 1 {name=l9 lab=VSS}
@@ -135,13 +135,13 @@ C {devices/lab_pin.sym} 0 330 0 0 {name=l41 lab=UP_N[5:0]}
 C {devices/lab_pin.sym} 40 360 0 1 {name=l42 lab=D[5:0]}
 C {devices/lab_pin.sym} 40 330 0 1 {name=l43 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 430 0 0 {name=MNS[5:0]
-l=0.13u
+l=0.5u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {narrow, limits the plate slope} 60 450 0 0 0.2 0.2 {}
+T {L 0.5u limits the plate slope, as for the fixed part} 60 450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 40 400 0 1 {name=l44 lab=D[5:0]}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l45 lab=DN[5:0]}
 C {devices/lab_pin.sym} 40 460 0 1 {name=l46 lab=VSS}

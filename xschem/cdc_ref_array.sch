@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 100 -250 0 0 {name=l4 lab=UP_N[4]}
 C {devices/lab_pin.sym} 140 -220 0 1 {name=l5 lab=D[4]}
 C {devices/lab_pin.sym} 140 -250 0 1 {name=l6 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -150 0 0 {name=MNF
-l=0.13u
+l=0.5u
 w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {narrow, limits the plate slope} 160 -130 0 0 0.2 0.2 {}
+T {L 0.5u limits the plate slope, so summing node 1 never dips below VSS} 160 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -180 0 1 {name=l7 lab=D[4]}
 C {devices/lab_pin.sym} 100 -150 0 0 {name=l8 lab=DN[4]}
 C {devices/lab_pin.sym} 140 -120 0 1 {name=l9 lab=VSS}

@@ -1,0 +1,76 @@
+reference DAC packet for both bits, with the clock generator's phases
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param period=195.3125n
+
+* SUPPLIES AND CLOCK
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+vref vref_src 0 pwl(0 0 0.2u {vref})
+rref vref_src vref 100
+xdecap vref 0 cap_cmim w=50e-6 l=50e-6
+vclk clk_src 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+xclk clk clk_src vdd 0 sg13g2_inv_1
+rpark1 park1 0 1k
+rpark2 park2 0 1k
+xclock clk park1 park2 p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n r1 r1_n s1d s1d_n x2 x2_n g g_n
++ k2 k2_n vdd 0 cdc_clockgen
+
+* ONE ARRAY FOR EACH BIT
+* The summing node is held at VSS by a 0 V meter; the top-plate switches are those of
+* integrator 1.
+xdacp topp vref p1d p2d vdd 0 0 vdd vdd vdd vdd 0 cdc_ref_array
+xsump topp x2 sump 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgndp topp g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+vsump sump 0 0
+xdacm topm vref p1d p2d 0 vdd 0 vdd vdd vdd vdd 0 cdc_ref_array
+xsumm topm x2 summ 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xgndm topm g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+vsumm summ 0 0
+
+* KIT CAPACITANCE OF THE NOMINAL CODE
+vstep step 0 pwl(0 0 0.3u 0 0.301u {vref})
+vfr_meas step fr_top 0
+xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
+vur_meas step ur_top 0
+xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
+.csparam vref_v={vref}
+
+.control
+set num_threads=1
+set xtrtol=7
+option method=gear reltol=1e-4
+save clk i(vsump) i(vsumm) i(vfr_meas) i(vur_meas) topp topm
++ xdacp.d[0] xdacp.d[1] xdacp.d[2] xdacp.d[3] xdacp.d[4]
++ xdacm.d[0] xdacm.d[1] xdacm.d[2] xdacm.d[3] xdacm.d[4]
+tran 0.5n 1.6u
+
+meas tran q_fr integ i(vfr_meas) from=0.25u to=0.45u
+meas tran q_ur integ i(vur_meas) from=0.25u to=0.45u
+let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e15
+
+* packet of the phi2 that starts at the sixth falling CLK edge
+meas tran t_start when v(clk)=0.6 fall=6
+meas tran t_stop when v(clk)=0.6 rise=7
+meas tran q_plus integ i(vsump) from=t_start to=t_stop
+meas tran q_minus integ i(vsumm) from=t_start to=t_stop
+let q_plus_fc = q_plus * 1e15
+let q_minus_fc = q_minus * 1e15
+let asym_pct = 100 * abs(q_plus + q_minus) / (cref_ff * 1e-15 * vref_v)
+let gain_pct = 100 * (q_minus - q_plus) / (2 * cref_ff * 1e-15 * vref_v)
+
+* lowest voltage of every floating plate after start-up
+let lowest = 10
+foreach node topp topm xdacp.d[0] xdacp.d[1] xdacp.d[2] xdacp.d[3] xdacp.d[4] xdacm.d[0] xdacm.d[1] xdacm.d[2] xdacm.d[3] xdacm.d[4]
+  meas tran low min v($node) from=0.4u to=1.6u
+  if low lt lowest
+    let lowest = low
+  end
+end
+echo "cref_ff = $&cref_ff"
+echo "q_plus_fc = $&q_plus_fc"
+echo "q_minus_fc = $&q_minus_fc"
+echo "packet_pct = $&gain_pct"
+echo "asym_pct = $&asym_pct"
+echo "plate_min_v = $&lowest"
+rusage totalcputime
+.endc
+.end
