@@ -8,7 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all netlists logic test clean
+.PHONY: all setup netlists logic convert test clean
+
+SPAN ?= 0.5
 
 RTL := rtl/cdc_ctrl.sv rtl/cdc_decim.sv rtl/cdc_logic.sv
 
@@ -38,8 +40,20 @@ build/logic/cdc_logic.spice build/logic/cdc_logic_gates.v &: $(RTL) scripts/synt
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
 
+# PYTHON PACKAGES
+setup: build/.setup
+
+build/.setup:
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	@touch $@
+
+# ONE CONVERSION
+convert: setup netlists logic
+	signoff sim signoff/cdc.toml conversion --corner typical --at span=$(SPAN) --at vdd=1.2 -j 1 --out build/convert
+
 # TESTS AND SIGN-OFF
-test: netlists logic
+test: setup netlists logic
 	python3 -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \

@@ -68,7 +68,9 @@ alogic [clk_d rst_n_d en_d start_d bit_d]
 + [park1_d park2_d bit_out_d frame_bit_d
 +  data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d
 +  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=10p
+* The logic's 10 ps precision can stamp an output up to one tick before the analog time,
+* so outputs leave 20 ps after their edge, never in the past.
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=20p
 aout [park1_d park2_d bit_out_d] [park1_a park2_a bit_out_a] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 xbo1 park1 park1_a vddd 0 sg13g2_buf_2
@@ -102,7 +104,9 @@ set num_threads=1
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third;
 * 7 is the default of a circuit without them.
 set xtrtol=7
-option method=gear rshunt=1e12
+* With the default abstol and chgtol the reset cycles of the enable wait stopped with
+* 'timestep too small' in ten of thirteen runs. Settled charge does not depend on them.
+option method=gear rshunt=1e12 abstol=1e-10 chgtol=1e-13
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)

@@ -63,9 +63,18 @@ def read_figures(log_path, names):
     return figures
 
 
+def cpu_seconds(log_path):
+    """ngspice's own analysis time, from the rusage lines of the log."""
+    text = open(log_path).read()
+    found = re.findall(r"^Total (?:analysis|elapsed) time \(seconds\) = (\S+)", text, re.MULTILINE)
+    if not found:
+        raise ValueError(f"{log_path} has no analysis time")
+    return float(found[-1])
+
+
 def main(folder):
-    capacitances = read_figures(os.path.join(folder, "run.log"),
-                                ["vdd_v", "cx_ff", "cp_ff", "coff_ff", "cref_ff"])
+    log = os.path.join(folder, "run.log")
+    capacitances = read_figures(log, ["vdd_v", "cx_ff", "cp_ff", "coff_ff", "cref_ff"])
     columns = waveform.read_wrdata(os.path.join(folder, "conversion.dat"), ["clk", "bit", "park2"])
     bits = frame_bits(columns["time"], columns["clk"], columns["bit"], columns["park2"],
                       capacitances["vdd_v"])
@@ -78,6 +87,7 @@ def main(folder):
     print(f"ratio_kit = {expected:.5f}")
     print(f"sensor_ff = {measured * capacitances['cref_ff'] + capacitances['coff_ff']:.2f}")
     print(f"error_pct = {error_pct(measured, expected):.4f}")
+    print(f"cpu_s = {cpu_seconds(log):.0f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 // Conversion control that sequences the enable wait, the frames and the bit capture.
-`timescale 1ns / 100ps
+`timescale 1ns / 10ps
 
 module cdc_ctrl (
     input  logic CLK,

@@ -1,5 +1,5 @@
 // Decimator that weights the bits of a frame into the conversion word.
-`timescale 1ns / 100ps
+`timescale 1ns / 10ps
 
 module cdc_decim (
     input  logic        CLK,

@@ -1,5 +1,5 @@
 // Logic of the converter, joining the conversion control and the decimator.
-`timescale 1ns / 100ps  // coarse enough that ngspice may back up a few ps under d_cosim
+`timescale 1ns / 10ps  // coarse enough that ngspice may back up a few ps under d_cosim
 
 module cdc_logic (
     input  logic        CLK,

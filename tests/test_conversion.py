@@ -119,3 +119,12 @@ def test_crossings_interpolate_both_edges():
     assert waveform.crossings(time, value, 0.6, "fall") == pytest.approx([2.5])
     with pytest.raises(ValueError):
         waveform.crossings(time, value, 0.6, "both")
+
+
+def test_cpu_time_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 640.25\n")
+    assert conversion.cpu_seconds(log) == 640.25
+    log.write_text("no timing here\n")
+    with pytest.raises(ValueError):
+        conversion.cpu_seconds(log)

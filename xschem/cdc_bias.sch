@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=nn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {W/L 2u/2u, near weak inversion at 2.5 uA} 40 50 0 0 0.15 0.15 {}
+T {W/L 2u/2u, near weak inversion} 40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=2u
 w=2u
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {four of M1 for the ln 4 step} 340 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RS
 w=0.5e-6
-l=70.0e-6
+l=54e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -45,7 +45,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 lab=nr}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
-T {sets 2.5 uA in the core at typical} 640 50 0 0 0.15 0.15 {}
+T {about 5 uA out of IBP at ss -40 C (8.3 uA at typical), so op-amp 1 still settles at the slow corner} 640 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3
 l=2u
 w=2u
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l19 lab=IBP1}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=nn}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 lab=VSS}
-T {two of M1 for 5 uA} 1540 50 0 0 0.15 0.15 {}
+T {two of M1} 1540 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MO2
 l=2u
 w=2u
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l23 lab=IBP2}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l24 lab=nn}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l26 lab=VSS}
-T {two of M1 for 5 uA} 1840 50 0 0 0.15 0.15 {}
+T {two of M1} 1840 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MSP
 l=20u
 w=0.15u

@@ -12,5 +12,7 @@ conversion at typical printed 20 such errors, each of 3 to 6 ps, and the run was
 Fix
 ---
 
-The RTL now has a precision of 100 ps. The logic has no timing finer than the 1 ns edges of its
-clock, and steps back of a few ps stay inside one tick, so the shim no longer reports them.
+The RTL now has a precision of 10 ps. The logic has no timing finer than the 1 ns edges of its
+clock, and steps back of a few ps stay inside one tick, so the shim no longer reports them. The
+shim stamps each output change with the logic's own time, which can lag the analog time by up to
+one tick, so the d_cosim output delay is 20 ps, longer than a tick.
