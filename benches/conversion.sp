@@ -101,12 +101,12 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 
 .control
 set num_threads=1
-* The bridges would cut trtol to 1 for the whole circuit and slow the run by a third;
-* 7 is the default of a circuit without them.
+* SOLVER
+* The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
+* xtrtol keeps the default of 7. The conversion command retries a run that stops with
+* 'timestep too small' once with trtol 1.
 set xtrtol=7
-* With the default abstol and chgtol the reset cycles of the enable wait stopped with
-* 'timestep too small' in ten of thirteen runs. Settled charge does not depend on them.
-option method=gear rshunt=1e12 abstol=1e-10 chgtol=1e-13
+option method=gear reltol=1e-4
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)

@@ -1,10 +1,11 @@
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from cdc import waveform
+from cdc import bench, waveform
 from cdc.word import FRAME_BITS, ratio, word
 
 FULL_SCALE = 2.0  # whole range of r
@@ -72,8 +73,33 @@ def cpu_seconds(log_path):
     return float(found[-1])
 
 
-def main(folder):
-    log = os.path.join(folder, "run.log")
+DECK = Path(__file__).resolve().parents[1] / "benches" / "conversion.sp"
+DECK_FIGURES = ["cx_ff", "cp_ff", "coff_ff", "cref_ff", "v1_max", "v1_min", "v2_max", "v2_min",
+                "v1_max_early", "v1_min_early", "v2_max_early", "v2_min_early", "sum1_min",
+                "analog_uw", "interface_uw"]
+
+# The second setting keeps the XSPICE default trtol of 1, which is slower but steps
+# through the reset cycles where the first one can stop.
+SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"}]
+
+
+def simulate(folder, header, netlist, span):
+    """Run the conversion deck, once more with the second solver setting if the first stops
+    with 'timestep too small'. Returns the log and the number of attempts."""
+    for attempt, changes in enumerate(SOLVERS, 1):
+        text = bench.deck(DECK, "conversion of one frame", DECK.parents[1], header, netlist,
+                          {"span": span}, changes)
+        try:
+            return bench.simulate(text, folder, "conversion"), attempt
+        except bench.Stopped as error:
+            if attempt == len(SOLVERS):
+                raise ValueError(f"every solver setting stopped: {error}") from error
+            print(f"note: attempt {attempt} stopped ({error}), retrying", file=sys.stderr)
+
+
+def figures(folder):
+    """Figures of a finished conversion run in folder."""
+    log = os.path.join(folder, "conversion.log")
     capacitances = read_figures(log, ["vdd_v", "cx_ff", "cp_ff", "coff_ff", "cref_ff"])
     columns = waveform.read_wrdata(os.path.join(folder, "conversion.dat"), ["clk", "bit", "park2"])
     bits = frame_bits(columns["time"], columns["clk"], columns["bit"], columns["park2"],
@@ -81,18 +107,31 @@ def main(folder):
     measured = ratio(bits)
     expected = expected_ratio(capacitances["cx_ff"], capacitances["cp_ff"],
                               capacitances["coff_ff"], capacitances["cref_ff"])
-    print(f"word = {word(bits)}")
-    print(f"density = {sum(bits) / len(bits):.4f}")
-    print(f"ratio = {measured:.5f}")
-    print(f"ratio_kit = {expected:.5f}")
-    print(f"sensor_ff = {measured * capacitances['cref_ff'] + capacitances['coff_ff']:.2f}")
-    print(f"error_pct = {error_pct(measured, expected):.4f}")
-    print(f"cpu_s = {cpu_seconds(log):.0f}")
+    found = read_figures(log, DECK_FIGURES)
+    found.update({
+        "word": word(bits),
+        "density": sum(bits) / len(bits),
+        "ratio": measured,
+        "ratio_kit": expected,
+        "sensor_ff": measured * capacitances["cref_ff"] + capacitances["coff_ff"],
+        "error_pct": error_pct(measured, expected),
+        "cpu_s": cpu_seconds(log),
+    })
+    return found, bits, capacitances["vdd_v"]
+
+
+def main(folder, header, netlist, span):
+    _, attempts = simulate(folder, header, netlist, span)
+    found, _, _ = figures(folder)
+    found["attempts"] = attempts
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except ValueError as error:
+        main(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+             float(os.environ["SIGNOFF_SPAN"]))
+    except (KeyError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)

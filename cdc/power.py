@@ -1,46 +1,13 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cdc import conversion, waveform
+from cdc import bench, conversion, waveform
+from cdc.bench import figure
 
 CYCLE0_OF_LOGIC_DECK = 33  # rising-edge index of cycle 0 in the logic deck
-
-
-def deck(source, title, root, header, netlist, params=None):
-    """A bench deck made runnable outside signoff: its title, the corner's header and cells,
-    the project and kit paths filled in, and parameters overridden."""
-    text = Path(source).read_text()
-    body = text.split("\n", 1)[1]
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), body)
-    body = os.path.expandvars(body)
-    for name, value in (params or {}).items():
-        body, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", body)
-        if count != 1:
-            raise ValueError(f"{source} has no single line '.param {name}=...'")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
-def simulate(text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?m)^Error|simulation interrupted|Transient op failed", log, re.I):
-        raise ValueError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-    if not found:
-        raise ValueError(f"no figure {name} in the log")
-    return float(found[-1])
 
 
 def bit_file(columns, vdd, path):
@@ -59,17 +26,15 @@ def bit_file(columns, vdd, path):
 
 
 def main(root, folder, header, netlist):
-    analog = simulate(deck(root / "benches" / "conversion.sp", "power: conversion at mid-span",
-                           root, header, netlist, {"span": 0.5}), folder, "conversion")
-    vdd = figure(analog, "vdd_v")
+    _, attempts = conversion.simulate(folder, header, netlist, 0.5)
+    found, bits, vdd = conversion.figures(folder)
     columns = waveform.read_wrdata(Path(folder) / "conversion.dat", ["clk", "bit", "park2"])
-    bits = conversion.frame_bits(columns["time"], columns["clk"], columns["bit"], columns["park2"], vdd)
     bit_file(columns, vdd, Path(folder) / "bits.txt")
-    logic = simulate(deck(root / "benches" / "logic_power.sp", "power: logic as kit cells",
-                          root, header, netlist), folder, "logic")
+    logic = bench.simulate(bench.deck(root / "benches" / "logic_power.sp", "power: logic as kit cells",
+                                      root, header, netlist), folder, "logic")
     shares = {
-        "analog_uw": figure(analog, "analog_uw"),
-        "interface_uw": figure(analog, "interface_uw"),
+        "analog_uw": found["analog_uw"],
+        "interface_uw": found["interface_uw"],
         "logic_uw": figure(logic, "logic_uw"),
     }
     if shares["logic_uw"] <= 0 or shares["analog_uw"] <= 0:
@@ -77,6 +42,7 @@ def main(root, folder, header, netlist):
     for name, value in shares.items():
         print(f"{name} = {value:.2f}")
     print(f"density = {sum(bits) / len(bits):.4f}")
+    print(f"attempts = {attempts}")
     print(f"total_uw = {sum(shares.values()):.2f}")
 
 
