@@ -199,7 +199,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l59 lab=VREF}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l60 lab=vt_mid}
-T {five equal units for a 0.6 ratio} 2140 250 0 0 0.15 0.15 {}
+T {two units above three of 0.955 unit: VTH = 0.589 VREF, 10 mV under the start level, so a reset integrator never leaves the comparator balanced on its metastable point} 2140 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RT2
 w=0.5e-6
 l=115e-6
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 0 430 0 1 {name=l62 lab=VTH}
 T {unit} 40 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RB1
 w=0.5e-6
-l=115e-6
+l=109.8e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 300 430 0 1 {name=l64 lab=vb_1}
 T {unit} 340 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RB2
 w=0.5e-6
-l=115e-6
+l=109.8e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 600 430 0 1 {name=l66 lab=vb_2}
 T {unit} 640 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=RB3
 w=0.5e-6
-l=115e-6
+l=109.8e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -6,14 +6,23 @@ Cause
 
 During the enable wait every cycle resets both integrators. In phi1 the reset switch shorts
 Cint1 while the start capacitor's plate rises by VREF onto the summing node, which drives op-amp
-1 hard. With ngspice's default abstol and chgtol, ten of thirteen conversion runs stopped in such a
-cycle, about 2 ns after the rising CLK edge, with "timestep too small" at a step of 2.5e-21 s. The
-time of the stop was the same for the same circuit whatever the time precision of the logic.
+1 hard. In such cycles, about 2 ns after the rising CLK edge, and in some frame cycles just
+after the falling edge, ngspice often stopped with
+"timestep too small" at a step of 2.5e-21 s. The stop came at the same time for the same circuit
+and settings, whatever the time precision of the logic, and it also came with the logic removed
+from the deck, so the co-simulation is not its cause.
+
+With the default reltol of 1e-3 and trtol raised back to 7 (xtrtol), ten of thirteen runs
+stopped. Looser abstol and chgtol made it worse, and every conversion of a whole sign-off run
+stopped. With the XSPICE default of trtol = 1 two of seven runs stopped.
 
 Fix
 ---
 
-The conversion bench sets abstol = 1e-10 and chgtol = 1e-13, as does every bench that copies it.
-These bound the step control and the Newton loop, not the charge that a settled capacitor keeps,
-so the reading is not loosened. A tighter reltol (1e-4) also passed the same point but doubled
-the run time.
+The main cause was the comparator, strobed with no input whenever the integrator was reset (note
+"Comparator balanced on its metastable point"), and its threshold now sits 10 mV off the start
+level.
+
+The conversion bench runs gear with reltol = 1e-4, which the PDK notes recommend for such stops,
+and keeps trtol at 7. The conversion command reruns a stopped run once with trtol = 1, and prints
+the number of attempts as the figure attempts. A run that stops twice fails.
