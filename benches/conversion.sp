@@ -71,12 +71,13 @@ alogic [clk_d rst_n_d en_d start_d bit_d]
 * The logic's 10 ps precision can stamp an output up to one tick before the analog time,
 * so outputs leave 20 ps after their edge, never in the past.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=20p
-aout [park1_d park2_d bit_out_d] [park1_a park2_a bit_out_a] from_logic
+* Only PARK1 and PARK2 come back to the analog side. BIT_OUT, FRAME_BIT, VALID and DATA
+* drive nothing of the modulator, and a bridge for BIT_OUT put an analog edge into the
+* falling CLK edge of every frame cycle, the place where runs at fast stopped with a tiny step.
+aout [park1_d park2_d] [park1_a park2_a] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 xbo1 park1 park1_a vddd 0 sg13g2_buf_2
 xbo2 park2 park2_a vddd 0 sg13g2_buf_2
-xbo3 bit_out bit_out_a vddd 0 sg13g2_buf_1
-cbitout bit_out 0 50f
 
 * KIT CAPACITANCES AT THIS CORNER
 * Bare capacitor replicas, stepped by VREF, give the charge ratio that the reading must
