@@ -105,7 +105,7 @@ set num_threads=1
 * SOLVER
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
 * xtrtol keeps the default of 7. The conversion command retries a run that stops with
-* 'timestep too small' once with trtol 1.
+* 'timestep too small' with trtol 1, then with reltol 3e-4.
 set xtrtol=7
 option method=gear reltol=1e-4
 save clk bit park2

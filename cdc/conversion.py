@@ -78,14 +78,16 @@ DECK_FIGURES = ["cx_ff", "cp_ff", "coff_ff", "cref_ff", "v1_max", "v1_min", "v2_
                 "v1_max_early", "v1_min_early", "v2_max_early", "v2_min_early", "sum1_min",
                 "analog_uw", "interface_uw"]
 
-# The second setting keeps the XSPICE default trtol of 1, which is slower but steps
-# through the reset cycles where the first one can stop.
-SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"}]
+# A run that stops with 'timestep too small' stops at the same point whenever it is rerun
+# with the same settings, so each retry changes the step control: the XSPICE default trtol
+# of 1 first, which is slower, then a looser reltol.
+SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"},
+           {"option method=gear reltol=1e-4": "option method=gear reltol=3e-4"}]
 
 
 def simulate(folder, header, netlist, span):
-    """Run the conversion deck, once more with the second solver setting if the first stops
-    with 'timestep too small'. Returns the log and the number of attempts."""
+    """Run the conversion deck, again with the next solver setting whenever one stops with
+    'timestep too small'. Returns the log and the number of attempts."""
     for attempt, changes in enumerate(SOLVERS, 1):
         text = bench.deck(DECK, "conversion of one frame", DECK.parents[1], header, netlist,
                           {"span": span}, changes)

@@ -128,3 +128,27 @@ def test_cpu_time_from_the_log(tmp_path):
     log.write_text("no timing here\n")
     with pytest.raises(ValueError):
         conversion.cpu_seconds(log)
+
+
+def test_a_stopped_run_is_retried_with_other_settings(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) < 3:
+            raise conversion.bench.Stopped("timestep too small")
+        return "log"
+
+    monkeypatch.setattr(conversion.bench, "simulate", run)
+    assert conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5) == ("log", 3)
+    assert "set xtrtol=7" in decks[0] and "set xtrtol=7" not in decks[1]
+    assert "reltol=3e-4" in decks[2] and "reltol=3e-4" not in decks[0]
+
+
+def test_three_stops_fail(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        raise conversion.bench.Stopped("timestep too small")
+
+    monkeypatch.setattr(conversion.bench, "simulate", run)
+    with pytest.raises(ValueError, match="every solver setting"):
+        conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5)

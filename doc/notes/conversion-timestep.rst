@@ -23,6 +23,7 @@ The main cause was the comparator, strobed with no input whenever the integrator
 "Comparator balanced on its metastable point"), and its threshold now sits 10 mV off the start
 level.
 
-The conversion bench runs gear with reltol = 1e-4, which the PDK notes recommend for such stops,
-and keeps trtol at 7. The conversion command reruns a stopped run once with trtol = 1, and prints
-the number of attempts as the figure attempts. A run that stops twice fails.
+The conversion bench runs gear with reltol = 1e-4, which is known to help with such stops here,
+and keeps trtol at 7. The conversion command reruns a stopped run with trtol = 1, then with
+reltol = 3e-4, and prints the number of attempts as the figure attempts. A run that stops three
+times fails.
