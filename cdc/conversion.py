@@ -54,7 +54,7 @@ def read_figures(log_path, names):
         raise ValueError(f"cannot read {log_path}: {error}") from error
     figures = {}
     for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
         if not found:
             raise ValueError(f"{log_path} has no line '{name} = ...'")
         try:

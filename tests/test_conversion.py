@@ -88,9 +88,10 @@ def test_expected_ratio_and_error():
 
 def test_figures_from_a_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("cx_ff = 3000.5\nnoise\ncref_ff = 1250\ncx_ff = 3001.5\n")
-    figures = conversion.read_figures(log, ["cx_ff", "cref_ff"])
-    assert figures == {"cx_ff": 3001.5, "cref_ff": 1250.0}
+    log.write_text("cx_ff = 3000.5\nnoise\ncref_ff = 1250\ncx_ff = 3001.5\n"
+                   "v1_max              =  9.544544e-01 at=  2.871486e-05\n")
+    figures = conversion.read_figures(log, ["cx_ff", "cref_ff", "v1_max"])
+    assert figures == {"cx_ff": 3001.5, "cref_ff": 1250.0, "v1_max": 0.9544544}
     with pytest.raises(ValueError, match="coff_ff"):
         conversion.read_figures(log, ["coff_ff"])
     log.write_text("cx_ff = nan-ish\n")
