@@ -76,7 +76,9 @@ Findings of the first review
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
-     - NMOS alone to the summing node and PMOS alone to VREF keep SENSE near 10 fF.
+     - An NMOS alone to the summing node and a PMOS alone to VREF keep the junctions at SENSE
+       small. From the device sizes we estimate 7 to 10 fF with the route; it is not yet
+       measured.
      - Not yet covered: the shift for 20 fF added at SENSE.
    * - R10
      - The power row left the decimator out.
@@ -125,5 +127,6 @@ Cases of the second review
    * - S4
      - The swing bench was centred on Vstart instead of mid-rail.
      - major
-     - The servo holds V1 at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V.
+     - The servo holds V1 at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V, whatever Vstart is.
+       Vstart is 0.6 VREF = 0.54 V, set by Cs1 = 0.6 Cint1 and Cs2 = 0.6 Cint2.
      - opamp1_swing.

@@ -54,7 +54,32 @@ After EN rises or RST_N is released the control waits 32 cycles before the first
 Cycle 0 of each conversion resets both integrators and parks every input branch. The bit strobed
 in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (leaf cells netlisted from xschem, junction areas from
+the PDK's device models, estimated wire loads as cap_cpara), simulated in ngspice 45 by
+`signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Nothing is extracted
+yet, and the real-number model is not built yet. The worst value over the row's corners is
+given, with the corner.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+READING_ROWS
+| opamp1_gain, op-amp 1 open-loop gain at Vstart | >= 60 dB | 67.1 dB at fast | opamp1_loop, every corner | met |
+| opamp1_pm, worse phase margin of phi1 and phi2 | >= 55 deg | 68.0 deg at fast | opamp1_loop, every corner | met |
+| opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | 40 of 40 at slow | opamp1_swing, 40 mismatch samples | met |
+| int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.075 % at slow, -40 C | settling, slow at -40 and 85 C | met |
+| opamp2_pm, worse phase margin of integrator 2 | >= 45 deg | 54.6 deg at fast | opamp2_loop, every corner | met |
+| bias_startup, bias within 2 % after enable | <= 5 us | 0.09 us at slow | bias_startup, every corner | met |
+POWER_ROW
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | logic_reset, RTL | met |
+| dac_plate_min, lowest floating plate (project row) | >= -0.1 V | -0.076 V at fast | dac, every corner | met |
+| dac_symmetry, Q(+1) + Q(-1) (project row) | <= 0.1 % | 1.04 % at fast | dac, every corner | missed |
+| trim, noise, model_agreement, logic_bench | | not built | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not built | | pending |
+
+The whole CI run (.ci/run on a clean clone, 8 cores) took CI_TIME minutes.
 
 ## Using it
 
@@ -64,8 +89,9 @@ tools and the IHP PDK under PDK_ROOT):
     make convert SPAN=0.5     # one conversion on transistors at typical; prints D, r and Cx
     make test                 # builds everything, runs pytest and the sign-off
 
-`make convert` takes about 16 minutes of one core. It prints the word, the ratio, the sensor
-capacitance that the ratio implies and the ratio computed from the PDK's capacitances.
+`make convert` takes about 20 minutes of one core. It prints the word, the ratio, the
+capacitance at SENSE that the ratio implies (sensor_ff, parasitic included) and the ratio
+computed from the PDK's capacitances at that corner (ratio_kit).
 
 The sign-off tool `signoff` is required; it is installed on this project's machines and is not part
 of the repository. It judges every figure against signoff/cdc.limits.toml, which is a copy of the
