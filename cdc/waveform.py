@@ -13,8 +13,9 @@ def read_wrdata(path, names):
     columns = {"time": table[:, 0]}
     for index, name in enumerate(names):
         columns[name] = table[:, 2 * index + 1]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise ValueError(f"{path} has a time column that does not increase")
+    # ngspice writes a breakpoint twice, so equal neighbours are allowed
+    if np.any(np.diff(columns["time"]) < 0):
+        raise ValueError(f"{path} has a time column that runs backwards")
     return columns
 
 

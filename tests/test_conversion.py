@@ -107,8 +107,10 @@ def test_garbled_waveform_fails(tmp_path):
     with pytest.raises(ValueError):
         waveform.read_wrdata(path, ["clk", "bit"])
     path.write_text("0 1 0 2 0 0\n2e-9 1 2e-9 2 2e-9 0\n1e-9 0 1e-9 0 1e-9 0\n")
-    with pytest.raises(ValueError, match="increase"):
+    with pytest.raises(ValueError, match="backwards"):
         waveform.read_wrdata(path, ["clk", "bit", "park2"])
+    path.write_text("0 1 0 2 0 0\n1e-9 1 1e-9 2 1e-9 0\n1e-9 0 1e-9 0 1e-9 0\n2e-9 0 2e-9 0 2e-9 0\n")
+    assert len(waveform.read_wrdata(path, ["clk", "bit", "park2"])["time"]) == 4
     with pytest.raises(ValueError):
         waveform.read_wrdata(tmp_path / "none.dat", ["clk"])
 
