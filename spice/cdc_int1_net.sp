@@ -14,7 +14,7 @@ xwv1 V1 VSS cparasitic c=200f       ; bottom plate of Cint1 and output route
 xwsum SUM VSS cparasitic c=30f      ; summing-node route
 
 * RESET SWITCH
-xreset SUM V1 R1 R1_N VDD VSS cdc_tg
+xreset SUM V1 R1 R1_N VDD VSS cdc_tg                       ; one gate: 14 pF discharges within phi1
 
 * SENSOR SWITCHES
 * NMOS alone at the summing node, PMOS alone at VREF, so little junction
@@ -25,19 +25,19 @@ xwsense SENSE VSS cparasitic c=3f                             ; route to the pin
 
 * START CAPACITOR
 * Cs1 = 0.6 Cint1 sets V1 to 0.6 VREF = 0.54 V in cycle 0.
-xcs1a CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
+xcs1a CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6                ; three 2.8 pF plates
 xcs1b CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
 xcs1c CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
-xcs1sum CS1T K2 SUM VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xcs1gnd CS1T K2_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xcs1sum CS1T K2 SUM VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; near VSS, so NMOS alone
+xcs1gnd CS1T K2_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; holds the plate outside cycle 0
+xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; 8.4 pF to VREF within phi1
 xcs1dn CS1B S1D_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; 20 ns fall, about the slew of op-amp 1
-xwcs1 CS1B VSS cparasitic c=60f
+xwcs1 CS1B VSS cparasitic c=60f                             ; bottom plate and route
 
 * TRIM ARRAYS
 * Both arrays share one top-plate node, grounded in phi1 and in cycle 0.
 xoffset TOP VREF P1D P1D_N P2D P2D_N OFFSET5 OFFSET4 OFFSET3 OFFSET2 OFFSET1 OFFSET0 VDD VSS cdc_offset_array
 xref TOP VREF P1D P2D BIT BIT_N GAIN3 GAIN2 GAIN1 GAIN0 VDD VSS cdc_ref_array
 xtopsum TOP X2 SUM VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 4.75 pF settles in under 2 ns
-xtopgnd TOP G VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xtopgnd TOP G VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2        ; same as the transfer switch
 .ends cdc_int1_net
