@@ -65,21 +65,30 @@ given, with the corner.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-READING_ROWS
+| reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.52 % at span 0 (1.22 and 1.11 at 0.5 and 1) | conversion at typical | met |
+| reading, the same at every corner | <= 2 % FS | 3.60 % at fast, span 0 (slow 1.07 to 1.30) | conversion, every corner | missed, pending |
+| reading_1v0, the same with a 1.0 V supply (stretch) | <= 2 % FS | 2.69 % at fast, span 0 (typical 0.93 to 1.10, slow 0.98 to 1.20) | conversion, every corner at 1.0 V | missed, stretch |
 | opamp1_gain, op-amp 1 open-loop gain at Vstart | >= 60 dB | 67.1 dB at fast | opamp1_loop, every corner | met |
 | opamp1_pm, worse phase margin of phi1 and phi2 | >= 55 deg | 68.0 deg at fast | opamp1_loop, every corner | met |
 | opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | 40 of 40 at slow | opamp1_swing, 40 mismatch samples | met |
 | int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.075 % at slow, -40 C | settling, slow at -40 and 85 C | met |
 | opamp2_pm, worse phase margin of integrator 2 | >= 45 deg | 54.6 deg at fast | opamp2_loop, every corner | met |
 | bias_startup, bias within 2 % after enable | <= 5 us | 0.09 us at slow | bias_startup, every corner | met |
-POWER_ROW
+| power, analog blocks and logic, VREF excluded, mid-span | <= 600 uW | 348.4 uW (analog 340.3, interface buffers 0.08, logic as kit cells 8.05 over frame cycles 0 to 14) | power at typical | met |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | logic_reset, RTL | met |
 | dac_plate_min, lowest floating plate (project row) | >= -0.1 V | -0.076 V at fast | dac, every corner | met |
 | dac_symmetry, Q(+1) + Q(-1) (project row) | <= 0.1 % | 1.04 % at fast | dac, every corner | missed |
 | trim, noise, model_agreement, logic_bench | | not built | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built | | pending |
 
-The whole CI run (.ci/run on a clean clone, 8 cores) took CI_TIME minutes.
+The figures are those of one `.ci/run` on a clean clone with 8 cores, which took 69 minutes,
+over the 45 minutes that we plan for. Each conversion takes 16 to 20 minutes of one core, the
+stretch row at 1.0 V adds nine conversions, and runs at fast need a second solver setting (the
+figure attempts). In that run the slow reading at span 0 was not read, because the waveform
+reader refused the repeated timepoints that ngspice writes at breakpoints. The reader was
+mended afterwards and gave 1.30 % FS from the same run's waveform, which is the slow figure in
+the table. The logic power is an average over the enable wait's end and the first 15 frame
+cycles, so it leaves out most of the accumulators' late activity and is a lower bound.
 
 ## Using it
 
