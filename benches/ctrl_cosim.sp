@@ -1,5 +1,5 @@
 converter logic in Icarus through d_cosim, 200 cycles at 5.12 MHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period=195.3125n
 
 * SUPPLY AND STIMULUS

@@ -1,5 +1,5 @@
 supply power of the converter logic as kit cells, fed with a bit stream
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/logic/cdc_logic.spice
 .param period=195.3125n
 
