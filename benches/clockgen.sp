@@ -170,7 +170,6 @@ while cycle lt 6
   let parked = (cycle eq 3)
   let expect_r1 = parked
   let expect_x2 = 1 - parked
-  let expect_k2 = parked
   let at_1 = abs(time - sample_1)
   let at_2 = abs(time - sample_2)
   let pick_1 = at_1 eq vecmin(at_1)
@@ -185,12 +184,33 @@ while cycle lt 6
   let g_2 = vecmax(pick_2 * v(g)) gt mid
   let k2_1 = vecmax(pick_1 * v(k2)) gt mid
   let k2_2 = vecmax(pick_2 * v(k2)) gt mid
-  let errors = errors + (r1_1 ne expect_r1) + r1_2 + (s1d_1 ne expect_r1) + s1d_2
+  let errors = errors + (r1_1 ne expect_r1) + r1_2 + (1 - s1d_1) + (s1d_2 ne expect_x2)
   let errors = errors + x2_1 + (x2_2 ne expect_x2) + (1 - g_1) + (g_2 ne parked)
-  let errors = errors + (k2_1 ne expect_k2) + (k2_2 ne expect_k2)
+  let errors = errors + k2_1 + (k2_2 ne parked)
   let cycle = cycle + 1
 end
 echo "gating_errors = $&errors"
+
+* START CAPACITOR ORDER
+* S1D must fall after K2 rises and rise after K2 falls, so that the bottom plate of the
+* start capacitor moves only while its top plate is on the summing node.
+let k2_rise = -1
+let k2_fall = -1
+let s1d_fall = -1
+let s1d_rise = -1
+meas tran k2_rise when v(k2)=$&mid td=15e-9 rise=1
+meas tran k2_fall when v(k2)=$&mid td=15e-9 fall=1
+meas tran s1d_fall when v(s1d)=$&mid td=15e-9 fall=1
+meas tran s1d_rise when v(s1d)=$&mid td=15e-9 rise=1
+if k2_rise le 0 or k2_fall le 0 or s1d_fall le 0 or s1d_rise le 0
+  echo "error: a K2 or S1D edge is missing"
+  quit 2
+end
+let s1d_after_k2_ns = (s1d_fall - k2_rise) * 1e9
+if (s1d_rise - k2_fall) lt (s1d_fall - k2_rise)
+  let s1d_after_k2_ns = (s1d_rise - k2_fall) * 1e9
+end
+echo "s1d_after_k2_ns = $&s1d_after_k2_ns"
 
 * X2 AND G OVERLAP
 let both = integ((v(x2) gt mid) * (v(g) gt mid))

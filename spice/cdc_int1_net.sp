@@ -14,23 +14,29 @@ xwv1 V1 VSS cparasitic c=200f       ; bottom plate of Cint1 and output route
 xwsum SUM VSS cparasitic c=30f      ; summing-node route
 
 * RESET SWITCH
-xreset SUM V1 R1 R1_N VDD VSS cdc_tg                       ; one gate: 14 pF discharges within phi1
+* The two gates in series with their middle node grounded keep V1 from leaking into
+* the summing node through the off switch, worth about 10 fF a cycle at 85 C.
+xreset1 V1 RMID R1 R1_N VDD VSS cdc_tg                      ; 14 pF discharges within phi1
+xreset2 RMID SUM R1 R1_N VDD VSS cdc_tg
+xresgnd RMID R1_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; middle node at VSS outside reset
 
 * SENSOR SWITCHES
 * NMOS alone at the summing node, PMOS alone at VREF, so little junction
 * capacitance sits on SENSE, where it reads as sensor capacitance.
-xsref SENSE P1_N VREF VDD sg13_lv_pmos w=6u l=0.13u ng=2   ; precharge of 5 pF through 1 kOhm in 70 ns
+xsref SENSE P1_N VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; 5 pF through 1 kOhm to 1e-4 in phi1 at ss, little injection
 xssum SENSE X2 SUM VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; under 250 Ohm at ss -40 C
 xwsense SENSE VSS cparasitic c=3f                             ; route to the pin
 
 * START CAPACITOR
-* Cs1 = 0.6 Cint1 sets V1 to 0.6 VREF = 0.54 V in cycle 0.
+* The top plate waits at VSS while R1 shorts Cint1 and joins the summing node only in phi2
+* of cycle 0 (K2). The bottom plate then steps from VREF to VSS (S1D, a delayed copy of K2),
+* so Cs1 = 0.6 Cint1 sets V1 to 0.6 VREF whatever the op-amp floor was in reset.
 xcs1a CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6                ; three 2.8 pF plates
 xcs1b CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
 xcs1c CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
 xcs1sum CS1T K2 SUM VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; near VSS, so NMOS alone
-xcs1gnd CS1T K2_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; holds the plate outside cycle 0
-xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; 8.4 pF to VREF within phi1
+xcs1gnd CS1T K2_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; holds the plate outside the join
+xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; 8.4 pF back to VREF within phi1
 xcs1dn CS1B S1D_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; 20 ns fall, about the slew of op-amp 1
 xwcs1 CS1B VSS cparasitic c=60f                             ; bottom plate and route
 

@@ -9,13 +9,16 @@ xwv2 V2 VSS cparasitic c=60f                  ; bottom plate and route
 xwsum SUM VSS cparasitic c=20f                ; summing-node route
 
 * RESET SWITCH
-xreset SUM V2 R1 R1_N VDD VSS cdc_tg          ; one gate: 4 pF discharges within phi1
+* Series gates with a grounded middle node, as in integrator 1
+xreset1 V2 RMID R1 R1_N VDD VSS cdc_tg                      ; 4 pF discharges within phi1
+xreset2 RMID SUM R1 R1_N VDD VSS cdc_tg
+xresgnd RMID R1_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; middle node at VSS outside reset
 
 * START CAPACITOR
-* Cs2 = 0.6 Cint2, so V2 starts at 0.54 V like V1
+* Cs2 = 0.6 Cint2, so V2 starts at 0.54 V like V1. It is switched as Cs1 is.
 xcs2 CS2T CS2B cap_cmim w=40e-6 l=40e-6       ; 2.41 pF
 xcs2sum CS2T K2 SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; near VSS, so NMOS alone
-xcs2gnd CS2T K2_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the plate outside cycle 0
+xcs2gnd CS2T K2_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the plate outside the join
 xcs2up CS2B S1D_N VREF VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; 2.4 pF to VREF within phi1
 xcs2dn CS2B S1D_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow fall, op-amp 2 follows
 xwcs2 CS2B VSS cparasitic c=20f                             ; bottom plate and route

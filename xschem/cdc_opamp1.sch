@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M2_D lab=X}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M2_B lab=VDD}
 T {same as M1} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
-l=2u
-w=10u
-ng=2
+l=1u
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -71,9 +71,9 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l_M3_S lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l_M3_B lab=VSS}
 T {L 2u for low Vgs, keeps the pair saturated at ss -40 C} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4
-l=2u
-w=10u
-ng=2
+l=1u
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -83,9 +83,9 @@ C {devices/lab_pin.sym} 420 230 0 1 {name=l_M4_S lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l_M4_B lab=VSS}
 T {same as M3} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M6
-l=0.5u
-w=64u
-ng=8
+l=1u
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
