@@ -4,156 +4,106 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=INN}
-C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=IBP}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB
+C {devices/ipin.sym} 300 -200 0 1 {name=p1 lab=INP}
+C {devices/ipin.sym} -420 -200 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} 1000 -40 0 0 {name=p3 lab=OUT}
+C {devices/iopin.sym} -620 -260 0 1 {name=p4 lab=IBP}
+C {devices/iopin.sym} -620 -440 0 1 {name=p5 lab=VDD}
+C {devices/iopin.sym} -620 440 0 1 {name=p6 lab=VSS}
+T {OP-AMP 1: PMOS PAIR AT GROUND, NMOS MIRROR, CASCODED NMOS OUTPUT} -640 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -340 0 0 {name=MB
 l=1u
 w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MB_S lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_MB_G lab=IBP}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_MB_D lab=IBP}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_MB_B lab=VDD}
-T {bias diode, 5 uA, L 1u for mirror accuracy} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT
+C {devices/lab_pin.sym} -480 -340 0 1 {name=l1 lab=VDD}
+T {bias diode, 5 uA,} -700 -300 0 0 0.2 0.2 {}
+T {L 1u for mirror accuracy} -700 -280 0 0 0.2 0.2 {}
+N -520 -340 -540 -340 {lab=IBP}
+N -540 -340 -540 -260 {lab=IBP}
+N -480 -310 -480 -260 {lab=IBP}
+N -620 -260 -540 -260 {lab=IBP}
+N -540 -260 -480 -260 {lab=IBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MT
 l=1u
 w=32u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l_MT_S lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l_MT_G lab=IBP}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l_MT_D lab=TAIL}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l_MT_B lab=VDD}
-T {4 x MB, 20 uA tail} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=IBP}
+C {devices/lab_pin.sym} 20 -340 0 1 {name=l3 lab=VDD}
+T {4 x MB, 20 uA tail} 40 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1
 l=2u
 w=40u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l_M1_S lab=TAIL}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l_M1_G lab=INN}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l_M1_D lab=D1}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l_M1_B lab=VDD}
-T {weak inversion for gm, L 2u for gain and matching} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 1 {name=M2
 l=2u
 w=40u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_M2_S lab=TAIL}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M2_G lab=INP}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M2_D lab=X}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M2_B lab=VDD}
-T {same as M1} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
+C {devices/lab_pin.sym} -180 -200 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
+T {weak inversion for gm,} -520 -160 0 0 0.2 0.2 {}
+T {L 2u for gain and matching} -520 -140 0 0 0.2 0.2 {}
+T {same as M1} 230 -160 0 0 0.2 0.2 {}
+N 20 -310 20 -260 {lab=TAIL}
+N -180 -260 20 -260 {lab=TAIL}
+N 20 -260 60 -260 {lab=TAIL}
+N 60 -260 180 -260 {lab=TAIL}
+N -180 -260 -180 -230 {lab=TAIL}
+N 180 -260 180 -230 {lab=TAIL}
+N -420 -200 -220 -200 {lab=INN}
+N 300 -200 220 -200 {lab=INP}
+C {sg13g2_pr/cap_cpara.sym} 60 -230 0 0 {name=CWT model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 lab=VSS}
+T {TAIL wire load 3 fF} -120 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 1 {name=M3
 l=1u
 w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l_M3_D lab=D1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_M3_G lab=D1}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_M3_S lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_M3_B lab=VSS}
-T {L 2u for low Vgs, keeps the pair saturated at ss -40 C} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=M4
 l=1u
 w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l_M4_D lab=X}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l_M4_G lab=D1}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l_M4_S lab=VSS}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l_M4_B lab=VSS}
-T {same as M3} 460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M6
-l=1u
-w=60u
-ng=12
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l_M6_D lab=C}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l_M6_G lab=X}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l_M6_S lab=VSS}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l_M6_B lab=VSS}
-T {Vgs matched to M4 within 10 mV, low systematic offset} 860 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M8
-l=0.5u
-w=40u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l_M8_D lab=OUT}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l_M8_G lab=VCAS}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l_M8_S lab=C}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l_M8_B lab=VSS}
-T {cascode, raises second-stage gain} 1260 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M7
-l=1u
-w=192u
-ng=32
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l_M7_S lab=VDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_M7_G lab=IBP}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_M7_D lab=OUT}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l_M7_B lab=VDD}
-T {24 x MB, 120 uA, wide for swing at 1.08 V} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MBC
-l=1u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l_MBC_S lab=VDD}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l_MBC_G lab=IBP}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l_MBC_D lab=VCAS}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l_MBC_B lab=VDD}
-T {cascode bias, 5 uA} 460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RC
-w=0.5u
-l=50u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l_RC_P lab=VCAS}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l_RC_M lab=VD}
-T {26 kOhm, 0.13 V across M6} 860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNC
-l=0.5u
-w=1.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l_MNC_D lab=VD}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l_MNC_G lab=VD}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l_MNC_S lab=VSS}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l_MNC_B lab=VSS}
-T {current density of M8} 1260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RZ
+C {devices/lab_pin.sym} -180 200 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l8 lab=VSS}
+T {L 1u keeps D1 low, so the pair} -560 240 0 0 0.2 0.2 {}
+T {stays saturated at ss -40 C} -560 260 0 0 0.2 0.2 {}
+T {same as M3} 200 240 0 0 0.2 0.2 {}
+N -180 -170 -180 70 {lab=D1}
+N -180 70 -180 120 {lab=D1}
+N -180 120 -180 170 {lab=D1}
+N -140 200 -140 120 {lab=D1}
+N -140 120 -180 120 {lab=D1}
+N -140 200 140 200 {lab=D1}
+N -180 70 -260 70 {lab=D1}
+C {sg13g2_pr/cap_cpara.sym} -260 100 0 0 {name=CWD model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} -260 130 0 0 {name=l9 lab=VSS}
+T {estimated wire load} -400 80 0 0 0.2 0.2 {}
+N 180 -170 180 0 {lab=X}
+N 180 0 180 170 {lab=X}
+N 180 0 260 0 {lab=X}
+N 260 0 340 0 {lab=X}
+N 340 0 600 0 {lab=X}
+C {sg13g2_pr/cap_cpara.sym} 260 30 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 260 60 0 0 {name=l10 lab=VSS}
+T {estimated wire load} 200 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 -90 2 0 {name=RZ
 w=0.5u
 l=8u
 model=rppd
@@ -161,35 +111,120 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l_RZ_P lab=X}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l_RZ_M lab=Z}
-T {4.3 kOhm, zero for PM, plateau gm1 Rz below 1 in phi1} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CC
+N 340 0 340 -60 {lab=X}
+T {RZ 4.3 kOhm, zero for PM,} 120 -110 0 0 0.2 0.2 {}
+T {plateau gm1 Rz below 1 in phi1} 120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -120 3 0 {name=CC
 model=cap_cmim
 w=20u
 l=20u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l_CC_P lab=Z}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l_CC_M lab=OUT}
-T {0.6 pF, loop bandwidth about 20 MHz in phi2} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CWT model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l_CWT_P lab=TAIL}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l_CWT_M lab=VSS}
-T {estimated wire load} 860 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWD model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l_CWD_P lab=D1}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l_CWD_M lab=VSS}
-T {estimated wire load} 1260 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l_CWX_P lab=X}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l_CWX_M lab=VSS}
-T {estimated wire load} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=CWC model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l_CWC_P lab=C}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l_CWC_M lab=VSS}
-T {estimated wire load} 460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l_CWO_P lab=OUT}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l_CWO_M lab=VSS}
-T {estimated wire load} 860 780 0 0 0.2 0.2 {}
+N 340 -120 370 -120 {lab=Z}
+N 430 -120 720 -120 {lab=OUT}
+T {CC 0.6 pF, loop bandwidth} 380 -200 0 0 0.2 0.2 {}
+T {about 20 MHz in phi2} 380 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M7
+l=1u
+w=192u
+ng=32
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 -340 0 0 {name=l11 lab=IBP}
+C {devices/lab_pin.sym} 720 -340 0 1 {name=l12 lab=VDD}
+T {24 x MB, 120 uA, wide for swing at 1.08 V} 740 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 150 0 1 {name=M8
+l=0.5u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 150 0 1 {name=l13 lab=VSS}
+T {cascode, raises second-stage gain} 780 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M6
+l=1u
+w=60u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 300 0 0 {name=l14 lab=VSS}
+T {12 x M4 at the mirror's length and} 800 300 0 0 0.2 0.2 {}
+T {current density, so V(X) = V(D1)} 800 320 0 0 0.2 0.2 {}
+T {at every corner} 800 340 0 0 0.2 0.2 {}
+N 600 0 600 300 {lab=X}
+N 600 300 680 300 {lab=X}
+N 720 -310 720 -120 {lab=OUT}
+N 720 -120 720 -40 {lab=OUT}
+N 720 -40 720 120 {lab=OUT}
+N 720 -40 850 -40 {lab=OUT}
+N 850 -40 1000 -40 {lab=OUT}
+C {sg13g2_pr/cap_cpara.sym} 850 -10 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 850 20 0 0 {name=l15 lab=VSS}
+T {estimated wire load} 870 0 0 0 0.2 0.2 {}
+N 720 180 720 225 {lab=C}
+N 720 225 720 270 {lab=C}
+N 720 225 780 225 {lab=C}
+C {sg13g2_pr/cap_cpara.sym} 780 255 0 0 {name=CWC model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 780 285 0 0 {name=l16 lab=VSS}
+T {estimated wire load} 830 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -340 0 0 {name=MBC
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -340 0 0 {name=l17 lab=IBP}
+C {devices/lab_pin.sym} 1120 -340 0 1 {name=l18 lab=VDD}
+T {cascode bias, 5 uA} 1140 -400 0 0 0.2 0.2 {}
+N 1120 -310 1120 150 {lab=VCAS}
+N 1120 150 1120 200 {lab=VCAS}
+N 1120 150 760 150 {lab=VCAS}
+C {sg13g2_pr/rppd.sym} 1120 230 0 0 {name=RC
+w=0.5u
+l=50u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+T {26 kOhm, 0.13 V across M6} 1140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 360 0 1 {name=MNC
+l=0.5u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 360 0 1 {name=l19 lab=VSS}
+T {current density of M8} 1180 380 0 0 0.2 0.2 {}
+N 1120 260 1120 300 {lab=VD}
+N 1120 300 1120 330 {lab=VD}
+N 1160 360 1160 300 {lab=VD}
+N 1160 300 1120 300 {lab=VD}
+C {devices/lab_wire.sym} -100 -260 0 0 {name=w1 sig_type=std_logic lab=TAIL}
+C {devices/lab_wire.sym} -180 20 0 0 {name=w2 sig_type=std_logic lab=D1}
+C {devices/lab_wire.sym} 180 -60 0 0 {name=w3 sig_type=std_logic lab=X}
+C {devices/lab_wire.sym} 355 -120 0 0 {name=w4 sig_type=std_logic lab=Z}
+C {devices/lab_wire.sym} 720 200 0 0 {name=w5 sig_type=std_logic lab=C}
+C {devices/lab_wire.sym} 1120 100 0 0 {name=w6 sig_type=std_logic lab=VCAS}
+C {devices/lab_wire.sym} 1120 280 0 0 {name=w7 sig_type=std_logic lab=VD}
+N -620 -440 -480 -440 {lab=VDD}
+N -480 -440 20 -440 {lab=VDD}
+N 20 -440 720 -440 {lab=VDD}
+N 720 -440 1120 -440 {lab=VDD}
+N -480 -370 -480 -440 {lab=VDD}
+N 20 -370 20 -440 {lab=VDD}
+N 720 -370 720 -440 {lab=VDD}
+N 1120 -370 1120 -440 {lab=VDD}
+N -620 440 -180 440 {lab=VSS}
+N -180 440 180 440 {lab=VSS}
+N 180 440 720 440 {lab=VSS}
+N 720 440 1120 440 {lab=VSS}
+N -180 230 -180 440 {lab=VSS}
+N 180 230 180 440 {lab=VSS}
+N 720 330 720 440 {lab=VSS}
+N 1120 390 1120 440 {lab=VSS}
