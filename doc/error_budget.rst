@@ -197,6 +197,36 @@ The lowest node voltages in cycles 1 to 7 (y = +1, span 0) are listed below in m
      - -146
      - -98
 
+Conversions at span 0 (schematic, conversion bench, run folders under /work/runs/a/conv) read as
+follows. The figures before are those of the landed results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, % FS
+     - After, % FS
+     - Run
+     - CPU time, s
+   * - typical
+     - 1.52
+     - 0.77
+     - v2_typical_s0
+     - 1120
+   * - slow
+     - 1.30
+     - 0.97
+     - v2_slow_s0
+     - 2006
+   * - fast
+     - 3.60
+     - 1.19
+     - v2_fast_s0
+     - 1592
+
+The runs at slow and fast each stopped once with "timestep too small" and finished on the second
+solver setting, which is why they took longer. Spans 0.5 and 1 were not run at every corner.
+
 Start levels (V1 - V(SUM) at the end of the reset cycle, against 0.537 V for Cls/C3 VREF) were
 0.515, 0.542 and 0.494 V at typical, slow and fast, and are now 0.537, 0.559 and 0.522 V.
 
@@ -215,6 +245,12 @@ What is left
 - At slow the start step ends only with phi2 of the reset cycle, which leaves the start level
   22 mV high. A longer join needs a control that spans phi1 of cycle 1, which the park signals do
   not give.
+- The op-amp change costs bandwidth. The phi2 loop of op-amp 1 crosses 0 dB at 15.4 MHz at slow
+  instead of 17.3 MHz, and int1_settling at slow now reads 0.121% at -40 C and 0.128% at 85 C
+  against the 0.1% row (run /work/runs/a/rows/settling_slow). With the landed op-amp and every
+  other change the same bench reads 0.056% at 85 C, so the cause is the op-amp. A smaller Cc
+  (17 um) gave 33 deg of phase margin in phi1 at fast, and Cc 19 um with Rz 7 um left exactly
+  55 deg, so neither was kept.
 - The open-loop gain of op-amp 1 at Vstart is 62.6 dB at fast and 65.7 dB at typical, below the
   66 dB budget and above the 60 dB row. The leaky-integrator term of the budget grows from 0.08
   to about 0.12% FS.
