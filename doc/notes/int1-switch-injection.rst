@@ -17,6 +17,6 @@ with the sensor. With 6 um it was worth about 6 fF. The rest is the fixed capaci
 Fix
 ---
 
-The precharge switch is narrowed from 6 um to 4 um, which still charges 5 pF through the sensor's
-1 kOhm to 1e-4 within phi1 at ss and -40 C and lowers the error by 2.5 fF. The NMOS dummies were
-not kept.
+The precharge switch is narrowed from 6 um to 4 um, which lowers the error by 2.5 fF at typical.
+By our estimate (about 0.9 kOhm at ss and -40 C) it still charges 5 pF through the sensor's
+1 kOhm to 1e-4 within phi1. No bench measures that precharge yet. The NMOS dummies were not kept.

@@ -27,3 +27,7 @@ The summing node now sits at +0.23, +0.43 and +0.55 mV at fast, typical and slow
 Vstart is 62.6, 65.7 and 67.3 dB, which meets the 60 dB row but not the 66 dB budget at fast
 and typical, because the shorter mirror has less output resistance. The worse phase margin is
 60.0 deg at fast.
+
+The shorter mirror also costs bandwidth. At slow the phi2 loop crosses 0 dB at 15.4 MHz instead
+of 17.3 MHz, and int1_settling reads 0.121% at -40 C and 0.128% at 85 C, over the 0.1% row.
+That row is not met with this op-amp.
