@@ -197,35 +197,41 @@ The lowest node voltages in cycles 1 to 7 (y = +1, span 0) are listed below in m
      - -146
      - -98
 
-Conversions at span 0 (schematic, conversion bench, run folders under /work/runs/a/conv) read as
-follows. The figures before are those of the landed results table.
+Conversions (schematic, conversion bench, run folders under /work/runs/a/conv) read as follows.
+The figures before are those of the landed results table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, span
      - Before, % FS
      - After, % FS
      - Run
      - CPU time, s
-   * - typical
+   * - typical, 0
      - 1.52
      - 0.77
      - v2_typical_s0
      - 1120
-   * - slow
+   * - slow, 0
      - 1.30
      - 0.97
      - v2_slow_s0
      - 2006
-   * - fast
+   * - fast, 0
      - 3.60
      - 1.19
      - v2_fast_s0
      - 1592
+   * - fast, 1
+     - 2.75
+     - 0.76
+     - v2_fast_s1
+     - 1691
 
 The runs at slow and fast each stopped once with "timestep too small" and finished on the second
-solver setting, which is why they took longer. Spans 0.5 and 1 were not run at every corner.
+solver setting, which is why they took longer. Span 0.5 was not run, nor span 1 at slow and
+typical (the typical run at span 1 stopped once and did not finish in time).
 
 Start levels (V1 - V(SUM) at the end of the reset cycle, against 0.537 V for Cls/C3 VREF) were
 0.515, 0.542 and 0.494 V at typical, slow and fast, and are now 0.537, 0.559 and 0.522 V.
