@@ -213,6 +213,11 @@ The figures before are those of the landed results table.
      - 0.77
      - v2_typical_s0
      - 1120
+   * - typical, 1
+     - 1.11
+     - 0.47
+     - v2_typical_s1
+     - 1791
    * - slow, 0
      - 1.30
      - 0.97
@@ -230,8 +235,8 @@ The figures before are those of the landed results table.
      - 1691
 
 The runs at slow and fast each stopped once with "timestep too small" and finished on the second
-solver setting, which is why they took longer. Span 0.5 was not run, nor span 1 at slow and
-typical (the typical run at span 1 stopped once and did not finish in time).
+solver setting, which is why they took longer. The typical run at span 1 stopped once as well.
+Span 0.5 was not run, nor span 1 at slow.
 
 Start levels (V1 - V(SUM) at the end of the reset cycle, against 0.537 V for Cls/C3 VREF) were
 0.515, 0.542 and 0.494 V at typical, slow and fast, and are now 0.537, 0.559 and 0.522 V.
