@@ -28,7 +28,9 @@ alogic [clk_d rst_n_d en_d start_d bit_d]
 + [park1_d park2_d bit_out_d frame_bit_d
 +  data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d
 +  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=20p
+* ngspice lowercases sim_args, so the compiled logic is copied into the run folder
+* (cdc.logic.place) and named without a path.
+.model logic d_cosim simulation="ivlng" sim_args=["cdc_logic.vvp"] delay=20p
 
 * OUT OF THE LOGIC
 aout [park1_d park2_d bit_out_d frame_bit_d valid_d] [park1_a park2_a bit_out_a frame_bit_a valid_a] from_logic

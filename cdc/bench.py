@@ -25,13 +25,29 @@ def deck(source, title, root, header, netlist, params=None, changes=None):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def check_logic(text, folder, name):
+    """Every d_cosim model must find its compiled logic.
+
+    ngspice lowercases the path in sim_args, and when Icarus cannot open the file the
+    transient goes on with no logic, or hangs without a terminal. So the file is looked
+    up before the run, as ngspice will open it.
+    """
+    for argument in re.findall(r'(?i)d_cosim\b.*?sim_args\s*=\s*\[\s*"([^"]+)"', text):
+        opened = Path(folder) / argument.lower()
+        if argument != argument.lower() or not opened.is_file():
+            raise ValueError(f"{name}.sp: the logic would not load, d_cosim opens {opened}")
+
+
 def simulate(text, folder, name):
     """Run a deck in folder and return its log; any ngspice error raises."""
+    check_logic(text, folder, name)
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
+    if re.search(r"Unable to open input file|mismatched XSPICE/co-simulator", log):
+        raise ValueError(f"{name}.sp: the logic would not load in Icarus, see {name}.log")
     if re.search(r"Timestep too small", log, re.I):
         raise Stopped(f"{name}.sp: timestep too small, see {name}.log")
     if result.returncode != 0 or re.search(r"(?mi)^\s*error\b|simulation\(s\) aborted|interrupted due to error|is not a valid .* line, ignored", log):
