@@ -5,10 +5,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+from cdc.logic import ROOT, SOURCES, wait_cycles
 from cdc.word import FRAME_BITS, word
 
-ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("cdc_ctrl.sv", "cdc_decim.sv", "cdc_logic.sv")]
 BENCH = ROOT / "tests" / "cases" / "tb_cdc_logic.sv"
 
 
@@ -35,7 +34,8 @@ def run(work, sources):
     (work / "words.mem").write_text("".join(f"{word(bits):04x}\n" for bits in patterns))
 
     binary = work / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(binary), *map(str, sources), str(BENCH)],
+    subprocess.run(["iverilog", "-g2012", "-gno-specify", f"-Ptb_cdc_logic.WAIT={wait_cycles()}",
+                    "-o", str(binary), *map(str, sources), str(BENCH)],
                    check=True, cwd=work, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary), "+frames=frames.mem", "+words=words.mem"],
                             check=True, cwd=work, capture_output=True, text=True)

@@ -1,7 +1,9 @@
 // Conversion control that sequences the enable wait, the frames and the bit capture.
 `timescale 1ns / 10ps
 
-module cdc_ctrl (
+module cdc_ctrl #(
+    parameter int WAIT_CYCLES = 8  // enable wait, bias and op-amps settled with margin at slow
+) (
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
@@ -14,7 +16,7 @@ module cdc_ctrl (
     output logic VALID
 );
 
-    localparam logic [6:0] WAIT_LAST  = 7'd32;
+    localparam logic [6:0] WAIT_LAST  = 7'(WAIT_CYCLES);
     localparam logic [6:0] FRAME_LAST = 7'd127;
 
     typedef enum logic [1:0] {

@@ -1,7 +1,9 @@
 // Logic of the converter, joining the conversion control and the decimator.
 `timescale 1ns / 10ps  // coarse enough that ngspice may back up a few ps under d_cosim
 
-module cdc_logic (
+module cdc_logic #(
+    parameter int WAIT_CYCLES = 8  // enable wait
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        EN,
@@ -17,7 +19,7 @@ module cdc_logic (
 
     logic done;
 
-    cdc_ctrl ctrl (
+    cdc_ctrl #(.WAIT_CYCLES(WAIT_CYCLES)) ctrl (
         .CLK      (CLK),
         .RST_N    (RST_N),
         .EN       (EN),

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from cdc import rtl_bench
+from cdc import logic, rtl_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = rtl_bench.SOURCES
+WAIT = logic.wait_cycles()
 
 
 def run_bench(work, sources):
@@ -53,8 +54,22 @@ def test_outputs_known_after_reset(bench_output):
 
 
 def test_enable_wait(bench_output):
-    # cycle 0 starts on the 33rd rising edge after reset or EN, PARK2 falls on the 34th
-    assert figures(bench_output, "first_park2_fall_edge") == [34, 34]
+    # cycle 0 starts on rising edge WAIT + 1 after reset or EN, PARK2 falls on the next
+    assert figures(bench_output, "first_park2_fall_edge") == [WAIT + 2, WAIT + 2]
+
+
+def test_wait_is_set_once_for_both_modules():
+    assert logic.wait_cycles(ROOT / "rtl" / "cdc_ctrl.sv") == WAIT
+    assert 1 <= WAIT <= 32
+
+
+def test_wait_of_a_garbled_source_fails(tmp_path):
+    source = tmp_path / "x.sv"
+    source.write_text("module x #(parameter int WAIT_CYCLES = eight) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        logic.wait_cycles(source)
+    with pytest.raises(OSError):
+        logic.wait_cycles(tmp_path / "none.sv")
 
 
 def test_frame_length(bench_output):

@@ -1,10 +1,11 @@
 // Self-checking testbench of the converter logic.
 `timescale 1ns / 1ps
 
-module tb_cdc_logic;
+module tb_cdc_logic #(
+    parameter int WAIT = 8  // the RTL's enable wait, given on the command line
+);
 
     localparam real HALF     = 97.65625;
-    localparam int  WAIT     = 32;
     localparam int  FRAME    = 128;
     localparam int  MAXFRAME = 8;
 
