@@ -38,18 +38,26 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 set num_threads=1
 set xtrtol=7
 option method=gear reltol=1e-4
-save clk i(vsump) i(vsumm) i(vfr_meas) i(vur_meas) topp topm
-+ xdacp.d[0] xdacp.d[1] xdacp.d[2] xdacp.d[3] xdacp.d[4]
-+ xdacm.d[0] xdacm.d[1] xdacm.d[2] xdacm.d[3] xdacm.d[4]
+save clk x2 i(vsump) i(vsumm) i(vfr_meas) i(vur_meas)
 tran 0.5n 1.6u
 
 meas tran q_fr integ i(vfr_meas) from=0.25u to=0.45u
 meas tran q_ur integ i(vur_meas) from=0.25u to=0.45u
 let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e15
 
-* packet of the phi2 that starts at the sixth falling CLK edge
+* PACKET OF ONE PHI2
+* The window opens at the sixth falling CLK edge and closes 20 ns after X2 has opened
+* the top plates from the summing nodes, so that the charge of the opening switches is
+* counted with the packet.
+let t_start = -1
+let t_x2 = -1
 meas tran t_start when v(clk)=0.6 fall=6
-meas tran t_stop when v(clk)=0.6 rise=7
+meas tran t_x2 when v(x2)=0.6 fall=1 from=t_start
+if t_start lt 0 or t_x2 lt t_start
+  echo "error: CLK or X2 edge not found"
+  quit 2
+end
+let t_stop = t_x2 + 20e-9
 meas tran q_plus integ i(vsump) from=t_start to=t_stop
 meas tran q_minus integ i(vsumm) from=t_start to=t_stop
 let q_plus_fc = q_plus * 1e15
@@ -57,20 +65,11 @@ let q_minus_fc = q_minus * 1e15
 let asym_pct = 100 * abs(q_plus + q_minus) / (cref_ff * 1e-15 * vref_v)
 let gain_pct = 100 * (q_minus - q_plus) / (2 * cref_ff * 1e-15 * vref_v)
 
-* lowest voltage of every floating plate after start-up
-let lowest = 10
-foreach node topp topm xdacp.d[0] xdacp.d[1] xdacp.d[2] xdacp.d[3] xdacp.d[4] xdacm.d[0] xdacm.d[1] xdacm.d[2] xdacm.d[3] xdacm.d[4]
-  meas tran low min v($node) from=0.4u to=1.6u
-  if low lt lowest
-    let lowest = low
-  end
-end
 echo "cref_ff = $&cref_ff"
 echo "q_plus_fc = $&q_plus_fc"
 echo "q_minus_fc = $&q_minus_fc"
 echo "packet_pct = $&gain_pct"
 echo "asym_pct = $&asym_pct"
-echo "plate_min_v = $&lowest"
 rusage totalcputime
 .endc
 .end
