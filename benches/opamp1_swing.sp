@@ -25,6 +25,13 @@ xint sum v1 sense vref
 + off5 off4 off3 off2 off1 off0 gain3 gain2 gain1 gain0 vdd 0 cdc_int1_net
 .include $ROOT/spice/cdc_int1_net.sp
 
+* INTEGRATOR 2 ON V1
+* C3 samples V1 in phi1. Op-amp 2 is left out, because its summing node never reaches V1.
+xint2 sum2 v2 v1 vref
++ p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n r1 r1_n s1d s1d_n x2 x2_n g g_n k2 k2_n bit bit_n
++ vdd 0 cdc_int2_net
+.include $ROOT/spice/cdc_int2_net.sp
+
 * SENSOR AT FULL SPAN
 xcpar sense 0 cap_cmim w=18.2u l=18.2u m=1
 xrsensor sense sensor_plate 0 rppd w=0.5u l=1.7u m=1 b=0
