@@ -7,7 +7,7 @@ integrator 1 settling error at the end of phi2, against a stretched phi2
 .param period=195.3125n half={period/2}
 .param span=0 bitval=0
 .param phase2={half}       ; phi2 of cycle 1
-.param cbase=3p cpar=0.5p
+.param cbase=2p cpar=0.5p
 .param t0=5u               ; start of cycle 0
 .param t1={t0+period} t2={t1+half+phase2}
 
@@ -112,33 +112,36 @@ foreach span 0 1
       tran 0.5n $&tstop 0 $&tmax
 
 * V1 at both clock edges of phi2 in cycle 1
-* V1 is read at the rising clock edge, just before X2 opens and C3 is connected, because
-* both kick V1 by a few millivolts. The sentinels catch a measure that fails, since it
-* would keep an old value.
+* V1 is read 2 ns before the rising clock edge. Within 0.2 ns of that edge, and before X2
+* opens, V1 takes a kick of a few millivolts, which a reading at the edge catches in part.
+* The sentinels catch a measure that fails, since it would keep an old value.
       let v1_start = 1e3
       let v1_end = 1e3
+      let t_rise = -1
       let phase2_start = t1value + halfvalue - 5n
       meas tran v1_start find v(v1) when v(clk)=$&mid fall=1 from=$&phase2_start
-      meas tran v1_end find v(v1) when v(clk)=$&mid rise=1 from=$&phase2_start
-      if v1_start > 10
-        set ok = 0
-      end
-      if v1_end > 10
+      meas tran t_rise when v(clk)=$&mid rise=1 from=$&phase2_start
+      let t_read = t_rise - 2n
+      meas tran v1_end find v(v1) at=$&t_read
+      if v1_start > 10 or v1_end > 10 or t_rise < 0
         set ok = 0
       end
       if $stretched = 0
         set v1_normal = $&v1_end
+        let phase_read = t_read - t1value
+        set t_normal = $&phase_read
       else
 
 * Switch leakage moves V1 through the stretched phase at 85 C. Its drift over the second
-* microsecond is taken back to the end of a normal phi2.
+* microsecond is taken back to the reading time of a normal phi2.
         let v1_late = 1e3
-        let t_late = t1value + halfvalue + 1u
+        let t_late = t_read - 1u
         meas tran v1_late find v(v1) at=$&t_late
         if v1_late > 10
           set ok = 0
         end
-        let v1_back = v1_end - (v1_end - v1_late)*(2u - halfvalue)/1u
+        let back = t_read - t1value - $t_normal
+        let v1_back = v1_end - (v1_end - v1_late)*back/1u
         let drift_uv = (v1_end - v1_late)*1e6
         echo "drift_span{$span}_bit{$bit}_uv_per_us = $&drift_uv"
         set v1_settled = $&v1_back

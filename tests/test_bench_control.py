@@ -110,7 +110,8 @@ DRIFT = 0.4  # V/s, 0.4 uV per us
 
 
 def settling_circuit(steps=STEPS, falls=True):
-    """V1 steps by dv with time constant tau 2 ns into phi2 and drifts after it."""
+    """V1 steps by dv with time constant tau 2 ns into phi2 and drifts after it. The bench
+    reads it 2 ns before phi2 ends."""
     def pick(values):
         (a, b), (c, d) = (values[(0, 0)], values[(0, 1)]), (values[(1, 0)], values[(1, 1)])
         return f"(1-span)*((1-bitval)*{a}+bitval*{b})+span*((1-bitval)*{c}+bitval*{d})"
@@ -127,7 +128,7 @@ r1 v1 0 1k"""
 
 
 def missing_pct(dv, tau):
-    return abs(dv) * math.exp(-(97.65625e-9 - 2e-9) / tau) * CINT / FULL_SCALE_CHARGE * 100
+    return abs(dv) * math.exp(-(97.65625e-9 - 4e-9) / tau) * CINT / FULL_SCALE_CHARGE * 100
 
 
 def test_settling_error_of_known_steps(tmp_path):
