@@ -1,4 +1,4 @@
-conversion of one frame on transistors, control logic in Icarus
+conversion of one or more frames on transistors, control logic in Icarus
 .include $ROOT/spice/cdc_int1_net.sp
 .include $ROOT/spice/cdc_int1.sp
 .include $ROOT/spice/cdc_int2_net.sp
@@ -9,6 +9,10 @@ conversion of one frame on transistors, control logic in Icarus
 .param span=0.5
 .param cbase=2p
 .param cpar=0.5p
+.param cextra=0
+.param rsense=1k
+.param frames=1
+.param wait=8
 
 * SUPPLIES
 * Every rail ramps up from zero in 0.5 us, so the operating point is the trivial one
@@ -23,21 +27,23 @@ vref vref_src 0 pwl(0 0 0.5u {vref})
 rref vref_src vref 100
 
 * SENSOR
-* Cx = Cbase + span x 2 pF through 1 kOhm, 0.5 pF of parasitic at the pin
+* Cx = Cbase + span x 2 pF through rsense, 0.5 pF of parasitic at the pin. cextra adds
+* to the parasitic, so its kit value is counted in cp_ff.
 .param csense={cbase+span*2p}
 .param wsense={(-0.16 + sqrt(0.0256 + 6*csense*1e15))/3*1e-6}
-.param wpar={(-0.16 + sqrt(0.0256 + 6*cpar*1e15))/3*1e-6}
+.param wpar={(-0.16 + sqrt(0.0256 + 6*(cpar+cextra)*1e15))/3*1e-6}
+.param lsense={(rsense-70)/260*1.006e-6}    ; rppd, 260 Ohm a square and 35 Ohm a head
 xcx sensor_cap 0 cap_cmim w={wsense} l={wsense}
-xrs sense sensor_cap 0 rppd w=1e-6 l=3.58e-6
+xrs sense sensor_cap 0 rppd w=1e-6 l={lsense}
 xcp sense 0 cap_cmim w={wpar} l={wpar}
 
 * CLOCK AND CONTROL PINS
 vclk clk_src 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 xclk clk clk_src vddb 0 sg13g2_inv_1
 vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
-xrst rst_n rst_src vddb 0 sg13g2_buf_1
-xen en vddb vddb 0 sg13g2_buf_1
-xstart start vddb vddb 0 sg13g2_buf_1
+rrst rst_src rst_n 1k
+ren vddb en 1k
+rstart vddb start 1k
 * nominal codes OFFSET = 29, GAIN = 7
 roff5 offset5 0 1k
 roff4 offset4 vddb 1k
@@ -55,14 +61,12 @@ xmod sense vref clk park1 park2 en offset5 offset4 offset3 offset2 offset1 offse
 + gain3 gain2 gain1 gain0 bit vdda 0 cdc_modulator
 
 * LOGIC
-* The control runs from its RTL in Icarus. Kit buffers sit on both sides of the
-* bridges, so the modulator sees CMOS edges and loads.
+* The control runs from its RTL in Icarus. Kit buffers sit between the bridges and the
+* modulator's own pins (CLK, BIT, PARK1, PARK2), so the modulator sees CMOS edges and
+* loads. RST_N, EN and START reach the bridge through their source resistors.
 xbi1 clk_b clk vddd 0 sg13g2_buf_1
-xbi2 rst_n_b rst_n vddd 0 sg13g2_buf_1
-xbi3 en_b en vddd 0 sg13g2_buf_1
-xbi4 start_b start vddd 0 sg13g2_buf_1
 xbi5 bit_b bit vddd 0 sg13g2_buf_1
-ain [clk_b rst_n_b en_b start_b bit_b] [clk_d rst_n_d en_d start_d bit_d] to_logic
+ain [clk_b rst_n en start bit_b] [clk_d rst_n_d en_d start_d bit_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [clk_d rst_n_d en_d start_d bit_d]
 + [park1_d park2_d bit_out_d frame_bit_d
@@ -70,7 +74,9 @@ alogic [clk_d rst_n_d en_d start_d bit_d]
 +  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] logic
 * The logic's 10 ps precision can stamp an output up to one tick before the analog time,
 * so outputs leave 20 ps after their edge, never in the past.
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_logic.vvp"] delay=20p
+* ngspice lowercases sim_args, so the compiled logic is copied into the run folder and
+* named there without a path.
+.model logic d_cosim simulation="ivlng" sim_args=["cdc_logic.vvp"] delay=20p
 * Only PARK1 and PARK2 come back to the analog side. BIT_OUT, FRAME_BIT, VALID and DATA
 * drive nothing of the modulator, and a bridge for BIT_OUT put an analog edge into the
 * falling CLK edge of every frame cycle, the place where runs at fast stopped with a tiny step.
@@ -99,19 +105,21 @@ vur_meas step ur_top 0
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 .csparam vref_v={vref}
 .csparam vdd_v={vdd}
+.csparam t_stop={1u+(wait+1+128*frames+1)*period}
 
 .control
 set num_threads=1
 * SOLVER
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
 * xtrtol keeps the default of 7. The conversion command retries a run that stops with
-* 'timestep too small' with trtol 1, then with reltol 3e-4.
+* 'timestep too small' with trtol 1. Trapezoidal integration was 1.2 times faster but
+* stopped in a frame cycle at typical (note "Conversion run time").
 set xtrtol=7
 option method=gear reltol=1e-4
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
-tran 2n 33u
+tran 2n $&t_stop
 
 * kit capacitances, charge over the VREF step
 meas tran q_cx integ i(vcx_meas) from=0.55u to=0.75u
@@ -130,7 +138,7 @@ echo "cp_ff = $&cp_ff"
 echo "coff_ff = $&coff_ff"
 echo "cref_ff = $&cref_ff"
 
-* integrator levels, cycle 1 starts where PARK2 falls
+* integrator levels of the first frame, cycle 1 starts where PARK2 falls
 let half = vdd_v / 2
 meas tran t_cycle1 when v(park2)=half fall=1
 let t_cycle21 = t_cycle1 + 20 * 195.3125e-9
@@ -144,8 +152,10 @@ meas tran v1_min_early min xmod.v1 from=t_cycle1 to=t_cycle21
 meas tran v2_max_early max xmod.v2 from=t_cycle1 to=t_cycle21
 meas tran v2_min_early min xmod.v2 from=t_cycle1 to=t_cycle21
 meas tran sum1_min min xmod.xint1.sum from=t_cycle1 to=t_end
-meas tran i_ana avg i(vana) from=t_cycle1 to=t_end
-meas tran i_dig avg i(vdig) from=t_cycle1 to=t_end
+let t_frame = t_cycle1 - 195.3125e-9
+let t_frame_end = t_frame + 128 * 195.3125e-9
+meas tran i_ana avg i(vana) from=t_frame to=t_frame_end
+meas tran i_dig avg i(vdig) from=t_frame to=t_frame_end
 let analog_uw = -i_ana * vdd_v * 1e6
 let interface_uw = -i_dig * vdd_v * 1e6
 echo "analog_uw = $&analog_uw"

@@ -2,6 +2,8 @@ supply power of the converter logic as kit cells, fed with a bit stream
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/logic/cdc_logic.spice
 .param period=195.3125n
+.param wait=8
+.csparam wait_cycles={wait}
 
 * SUPPLIES
 * the logic has its own source, so that only its current is averaged
@@ -37,23 +39,30 @@ set num_threads=1
 option klu method=gear
 save vdd vlogic#branch clk park2 valid
 
-* cycles simulated and cycles left out of the average; cycle 0 of the first frame
-* starts at 33.5 periods
+* AVERAGE OVER ONE FRAME
+* Cycle 0 of the first frame starts on rising edge wait + 1 after the reset, at
+* wait + 1.5 periods, and the average runs over its cycles 0 to 127.
 let period = 195.3125e-9
-let cycles = 48
-let skip = 33
-let t_stop = (cycles + 0.5) * period
-tran 5n $&t_stop
+let skip = wait_cycles + 1
 let t_from = (skip + 0.5) * period
-meas tran logic_current avg vlogic#branch from=$&t_from to=$&t_stop
+let t_to = (skip + 128.5) * period
+let t_stop = t_to + period / 2
+tran 5n $&t_stop
+meas tran logic_current avg vlogic#branch from=$&t_from to=$&t_to
 let logic_uw = -logic_current * v(vdd)[0] * 1e6
 echo "logic_uw = $&logic_uw"
 
-* the first frame must have started
+* FRAME WHERE IT SHOULD BE
+* PARK2 falls at the start of cycle 1 and rises again at cycle 0 of the next frame.
 let half = v(vdd)[0] / 2
+let t_cycle1 = -1
+let t_next = -1
 meas tran t_cycle1 when v(park2)=$&half fall=1
+meas tran t_next when v(park2)=$&half rise=1 from=$&t_from
 let first_cycle1 = t_cycle1 / period
+let frame_cycles = (t_next - t_cycle1) / period + 1
 echo "first_cycle1 = $&first_cycle1"
+echo "frame_cycles = $&frame_cycles"
 rusage time
 .endc
 .end

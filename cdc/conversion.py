@@ -5,17 +5,17 @@ from pathlib import Path
 
 import numpy as np
 
-from cdc import bench, waveform
+from cdc import bench, logic, waveform
 from cdc.word import FRAME_BITS, ratio, word
 
 FULL_SCALE = 2.0  # whole range of r
 
 
-def frame_bits(time, clock, bit, park, vdd, frame=0):
-    """Bits of one frame, sampled at the falling CLK edges of cycles 1 to 127.
+def frame_start(time, clock, park, vdd, frame=0):
+    """Falling CLK edges and the index among them of cycle 0 of a frame.
 
     Cycle 0 is the last cycle of a run of parked cycles (the enable wait parks the
-    loop too). frame counts the conversions to skip, so frame=1 reads the second.
+    loop too). frame counts the conversions to skip, so frame=1 gives the second.
     """
     half = vdd / 2
     falls = waveform.crossings(time, clock, half, "fall")
@@ -30,10 +30,29 @@ def frame_bits(time, clock, bit, park, vdd, frame=0):
         raise ValueError(f"frame {frame} is cut off after {len(falls) - first} of {FRAME_BITS} bits")
     if np.any(parked[first:last]):
         raise ValueError(f"frame {frame} is parked again before its last bit")
-    levels = waveform.sample(time, bit, falls[first:last])
-    if np.any(np.abs(levels - half) < 0.2 * vdd):
+    return falls, starts[frame]
+
+
+def levels(time, bit, at, vdd):
+    found = waveform.sample(time, bit, at)
+    if np.any(np.abs(found - vdd / 2) < 0.2 * vdd):
         raise ValueError("a bit sits near mid-rail at its falling edge")
-    return [int(level > half) for level in levels]
+    return [int(level > vdd / 2) for level in found]
+
+
+def frame_bits(time, clock, bit, park, vdd, frame=0):
+    """Bits of one frame, sampled at the falling CLK edges of cycles 1 to 127."""
+    falls, cycle0 = frame_start(time, clock, park, vdd, frame)
+    return levels(time, bit, falls[cycle0 + 1:cycle0 + 1 + FRAME_BITS], vdd)
+
+
+def cycle0_bit(time, clock, bit, park, vdd, frame=0):
+    """The bit latched in cycle 0 of a frame, which the previous frame or the wait left.
+
+    The loop must drop it: every input branch is parked in cycle 0.
+    """
+    falls, cycle0 = frame_start(time, clock, park, vdd, frame)
+    return levels(time, bit, falls[cycle0:cycle0 + 1], vdd)[0]
 
 
 def expected_ratio(sensor_ff, parasitic_ff, offset_ff, reference_ff):
@@ -77,20 +96,24 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "conversion.sp"
 DECK_FIGURES = ["cx_ff", "cp_ff", "coff_ff", "cref_ff", "v1_max", "v1_min", "v2_max", "v2_min",
                 "v1_max_early", "v1_min_early", "v2_max_early", "v2_min_early", "sum1_min",
                 "analog_uw", "interface_uw"]
+# bench parameters that a run may set, besides span
+OPTIONS = {"frames": "SIGNOFF_FRAMES", "cextra": "SIGNOFF_CEXTRA", "rsense": "SIGNOFF_RSENSE"}
 
 # A run that stops with 'timestep too small' stops at the same point whenever it is rerun
-# with the same settings, so each retry changes the step control: the XSPICE default trtol
-# of 1 first, which is slower, then a looser reltol.
-SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"},
-           {"option method=gear reltol=1e-4": "option method=gear reltol=3e-4"}]
+# with the same settings, so the retry changes the step control: the XSPICE default trtol
+# of 1, which is slower. A looser reltol and the trapezoidal method are no retry, because
+# runs stopped with each of them too.
+SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"}]
 
 
-def simulate(folder, header, netlist, span):
+def simulate(folder, header, netlist, span, options=None):
     """Run the conversion deck, again with the next solver setting whenever one stops with
     'timestep too small'. Returns the log and the number of attempts."""
+    params = {"span": span, "wait": logic.wait_cycles(), **(options or {})}
+    logic.place(folder)
     for attempt, changes in enumerate(SOLVERS, 1):
-        text = bench.deck(DECK, "conversion of one frame", DECK.parents[1], header, netlist,
-                          {"span": span}, changes)
+        text = bench.deck(DECK, "conversion on transistors", DECK.parents[1], header, netlist,
+                          params, changes)
         try:
             return bench.simulate(text, folder, "conversion"), attempt
         except bench.Stopped as error:
@@ -99,13 +122,15 @@ def simulate(folder, header, netlist, span):
             print(f"note: attempt {attempt} stopped ({error}), retrying", file=sys.stderr)
 
 
-def figures(folder):
-    """Figures of a finished conversion run in folder."""
+def figures(folder, frames=1):
+    """Figures of a finished conversion run in folder. With two frames or more, the second
+    frame is read too and compared with the first."""
     log = os.path.join(folder, "conversion.log")
     capacitances = read_figures(log, ["vdd_v", "cx_ff", "cp_ff", "coff_ff", "cref_ff"])
+    vdd = capacitances["vdd_v"]
     columns = waveform.read_wrdata(os.path.join(folder, "conversion.dat"), ["clk", "bit", "park2"])
-    bits = frame_bits(columns["time"], columns["clk"], columns["bit"], columns["park2"],
-                      capacitances["vdd_v"])
+    signals = (columns["time"], columns["clk"], columns["bit"], columns["park2"], vdd)
+    bits = frame_bits(*signals)
     measured = ratio(bits)
     expected = expected_ratio(capacitances["cx_ff"], capacitances["cp_ff"],
                               capacitances["coff_ff"], capacitances["cref_ff"])
@@ -117,14 +142,33 @@ def figures(folder):
         "ratio_kit": expected,
         "sensor_ff": measured * capacitances["cref_ff"] + capacitances["coff_ff"],
         "error_pct": error_pct(measured, expected),
+        "cycle0_bit": cycle0_bit(*signals),
         "cpu_s": cpu_seconds(log),
     })
-    return found, bits, capacitances["vdd_v"]
+    if frames > 1:
+        second = frame_bits(*signals, frame=1)
+        found.update({
+            "word_2": word(second),
+            "cycle0_bit_2": cycle0_bit(*signals, frame=1),
+            "frames_apart_codes": abs(word(second) - word(bits)),
+        })
+    return found, bits, vdd
 
 
-def main(folder, header, netlist, span):
-    _, attempts = simulate(folder, header, netlist, span)
-    found, _, _ = figures(folder)
+def options_from(environment):
+    options = {}
+    for name, variable in OPTIONS.items():
+        if variable in environment:
+            options[name] = environment[variable]
+    frames = int(options.get("frames", 1))
+    if frames not in (1, 2, 3):
+        raise ValueError(f"frames is 1, 2 or 3, got {frames}")
+    return options, frames
+
+
+def main(folder, header, netlist, span, options=None, frames=1):
+    _, attempts = simulate(folder, header, netlist, span, options)
+    found, _, _ = figures(folder, frames)
     found["attempts"] = attempts
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
@@ -132,8 +176,9 @@ def main(folder, header, netlist, span):
 
 if __name__ == "__main__":
     try:
+        options, frames = options_from(os.environ)
         main(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-             float(os.environ["SIGNOFF_SPAN"]))
+             float(os.environ["SIGNOFF_SPAN"]), options, frames)
     except (KeyError, ValueError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)

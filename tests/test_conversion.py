@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cdc import conversion, waveform
+from cdc import conversion, logic, waveform
 from cdc.word import word
 
 VDD = 1.2
@@ -138,20 +138,53 @@ def test_a_stopped_run_is_retried_with_other_settings(tmp_path, monkeypatch):
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) < 3:
+        if len(decks) < 2:
             raise conversion.bench.Stopped("timestep too small")
         return "log"
 
     monkeypatch.setattr(conversion.bench, "simulate", run)
-    assert conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5) == ("log", 3)
+    monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
+    assert conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5) == ("log", 2)
     assert "set xtrtol=7" in decks[0] and "set xtrtol=7" not in decks[1]
-    assert "reltol=3e-4" in decks[2] and "reltol=3e-4" not in decks[0]
+    assert all("option method=gear reltol=1e-4" in deck for deck in decks)
+    assert all(f".param wait={logic.wait_cycles()}" in deck for deck in decks)
 
 
-def test_three_stops_fail(tmp_path, monkeypatch):
+def test_every_rung_stopping_fails(tmp_path, monkeypatch):
     def run(text, folder, name):
         raise conversion.bench.Stopped("timestep too small")
 
     monkeypatch.setattr(conversion.bench, "simulate", run)
+    monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
     with pytest.raises(ValueError, match="every solver setting"):
         conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5)
+
+
+def test_bench_options_from_the_environment():
+    options, frames = conversion.options_from({"SIGNOFF_FRAMES": "2", "SIGNOFF_CEXTRA": "20f"})
+    assert options == {"frames": "2", "cextra": "20f"} and frames == 2
+    assert conversion.options_from({}) == ({}, 1)
+    with pytest.raises(ValueError):
+        conversion.options_from({"SIGNOFF_FRAMES": "5"})
+    with pytest.raises(ValueError):
+        conversion.options_from({"SIGNOFF_FRAMES": "two"})
+
+
+def test_options_reach_the_deck(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(conversion.bench, "simulate", lambda text, folder, name: decks.append(text) or "log")
+    monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
+    conversion.simulate(tmp_path, "/h.sp", "/n.sp", 1.0, {"frames": "2", "cextra": "20f", "rsense": "2k"})
+    for line in (".param span=1.0", ".param frames=2", ".param cextra=20f", ".param rsense=2k"):
+        assert line in decks[0].split("\n")
+
+
+def test_cycle0_bits_of_two_frames():
+    first = [0] * 126 + [1]
+    second = [1] * 126 + [0]
+    bits = first + [1] + second + [0]
+    time, clock, level, park = synthetic_run(bits, park_cycles=(0, 128), extra_cycles=3)
+    # the bit in each park cycle is the one latched at its start
+    assert conversion.cycle0_bit(time, clock, level, park, VDD) == 0
+    assert conversion.cycle0_bit(time, clock, level, park, VDD, frame=1) == 1
+    assert conversion.frame_bits(time, clock, level, park, VDD, frame=1) == second
