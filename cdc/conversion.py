@@ -160,9 +160,13 @@ def options_from(environment):
     for name, variable in OPTIONS.items():
         if variable in environment:
             options[name] = environment[variable]
-    frames = int(options.get("frames", 1))
+    try:
+        frames = float(options.get("frames", 1))
+    except ValueError as error:
+        raise ValueError(f"frames is a count, got {options['frames']!r}") from error
     if frames not in (1, 2, 3):
-        raise ValueError(f"frames is 1, 2 or 3, got {frames}")
+        raise ValueError(f"frames is 1, 2 or 3, got {options['frames']!r}")
+    frames = int(frames)
     return options, frames
 
 

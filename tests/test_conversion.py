@@ -164,6 +164,9 @@ def test_bench_options_from_the_environment():
     options, frames = conversion.options_from({"SIGNOFF_FRAMES": "2", "SIGNOFF_CEXTRA": "20f"})
     assert options == {"frames": "2", "cextra": "20f"} and frames == 2
     assert conversion.options_from({}) == ({}, 1)
+    assert conversion.options_from({"SIGNOFF_FRAMES": "2.0"})[1] == 2
+    with pytest.raises(ValueError):
+        conversion.options_from({"SIGNOFF_FRAMES": "1.5"})
     with pytest.raises(ValueError):
         conversion.options_from({"SIGNOFF_FRAMES": "5"})
     with pytest.raises(ValueError):
