@@ -112,8 +112,8 @@ foreach span 0 1
       tran 0.5n $&tstop 0 $&tmax
 
 * V1 at both clock edges of phi2 in cycle 1
-* V1 is read 2 ns before the rising clock edge. Within 0.2 ns of that edge, and before X2
-* opens, V1 takes a kick of a few millivolts, which a reading at the edge catches in part.
+* V1 is read 2 ns before the rising clock edge. Within 0.2 ns of that edge V1 takes a kick
+* of a few millivolts, which a reading at the edge catches in part.
 * The sentinels catch a measure that fails, since it would keep an old value.
       let v1_start = 1e3
       let v1_end = 1e3
