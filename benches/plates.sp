@@ -60,7 +60,7 @@ xbit bit_load bit vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set xtrtol=7
-option method=trap reltol=1e-4
+option method=gear reltol=1e-4
 save clk bit xmod.xint1.xnet.top xmod.xint2.xnet.c6b
 + xmod.xint1.xnet.xoffset.df xmod.xint1.xnet.xoffset.d[0] xmod.xint1.xnet.xoffset.d[1]
 + xmod.xint1.xnet.xoffset.d[2] xmod.xint1.xnet.xoffset.d[3] xmod.xint1.xnet.xoffset.d[4]
