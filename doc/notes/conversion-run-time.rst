@@ -83,5 +83,8 @@ supply ramp. Removing the kit buffers from the static pins gave no measurable ga
 What is left
 ------------
 
-The remaining factor of 2.5 lies in the clock generator's edges. Trapezoidal integration would
-give a factor of 1.2 once the stop in the frame cycle is understood.
+The remaining factor of 2.5 lies in the bursts at the clock edges. A private copy of the clock
+generator with 2 fF on each of its 57 internal nets kept the same number of timepoints (39809)
+and time (379 s), so the bursts do not come from its small internal nets alone. Trapezoidal
+integration would give a factor of 1.2 once the stop in the frame cycle is understood. The plate
+bench stopped with trap at fast too and runs gear.
