@@ -56,11 +56,12 @@ xmod sense vref clk park1 park2 en offset5 offset4 offset3 offset2 offset1 offse
 xbit bit_load bit vdd 0 sg13g2_buf_1
 
 .csparam vsupply={vdd} t_cycle0={t0} n_cycles={cycles}
+* a netlist option, so that it holds through the reset before each span
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set xtrtol=7
-option method=gear reltol=1e-4
 save clk bit xmod.xint1.xnet.top xmod.xint2.xnet.c6b
 + xmod.xint1.xnet.xoffset.df xmod.xint1.xnet.xoffset.d[0] xmod.xint1.xnet.xoffset.d[1]
 + xmod.xint1.xnet.xoffset.d[2] xmod.xint1.xnet.xoffset.d[3] xmod.xint1.xnet.xoffset.d[4]
