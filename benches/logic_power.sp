@@ -36,7 +36,11 @@ xl4 valid_l valid vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-option klu method=gear
+* The bit source is an XSPICE device, which would cut trtol to 1 for the whole deck. With
+* that and the default reltol a whole frame ran four times slower and stopped with a tiny
+* step at CLK, so xtrtol keeps 7.
+set xtrtol=7
+option klu method=gear reltol=1e-4
 save vdd vlogic#branch clk park2 valid
 
 * AVERAGE OVER ONE FRAME
@@ -46,7 +50,7 @@ let period = 195.3125e-9
 let skip = wait_cycles + 1
 let t_from = (skip + 0.5) * period
 let t_to = (skip + 128.5) * period
-let t_stop = t_to + period / 2
+let t_stop = t_to + 1.5 * period
 tran 5n $&t_stop
 meas tran logic_current avg vlogic#branch from=$&t_from to=$&t_to
 let logic_uw = -logic_current * v(vdd)[0] * 1e6
