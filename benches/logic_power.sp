@@ -57,14 +57,14 @@ let logic_uw = -logic_current * v(vdd)[0] * 1e6
 echo "logic_uw = $&logic_uw"
 
 * FRAME WHERE IT SHOULD BE
-* PARK2 falls at the start of cycle 1 and rises again at cycle 0 of the next frame.
+* PARK2 falls at the start of cycle 1 of each frame.
 let half = v(vdd)[0] / 2
 let t_cycle1 = -1
 let t_next = -1
 meas tran t_cycle1 when v(park2)=$&half fall=1
-meas tran t_next when v(park2)=$&half rise=1 from=$&t_from
+meas tran t_next when v(park2)=$&half fall=2
 let first_cycle1 = t_cycle1 / period
-let frame_cycles = (t_next - t_cycle1) / period + 1
+let frame_cycles = (t_next - t_cycle1) / period
 echo "first_cycle1 = $&first_cycle1"
 echo "frame_cycles = $&frame_cycles"
 rusage time
