@@ -36,11 +36,7 @@ xl4 valid_l valid vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* The bit source is an XSPICE device, which would cut trtol to 1 for the whole deck. With
-* that and the default reltol a whole frame ran four times slower and stopped with a tiny
-* step at CLK, so xtrtol keeps 7.
-set xtrtol=7
-option klu method=gear reltol=1e-4
+option klu method=gear
 save vdd vlogic#branch clk park2 valid
 
 * AVERAGE OVER ONE FRAME
