@@ -32,6 +32,8 @@ Fix
   the op-amps' bias diodes. The op-amps are held at their operating point by a servo, and the
   bench also prints the start-up of their supply currents, which sets the enable wait.
 - The logic deck averages over cycles 0 to 127 of its first frame, and the power command fails
-  unless that frame starts on the cycle that the RTL's wait gives and lasts 128 cycles.
+  unless that frame starts on the cycle that the RTL's wait gives and lasts 128 cycles. That
+  whole-frame run stops with "timestep too small" at node clk at typical, so the power row is
+  listed in signoff/pending.
 - The op-amp 1 benches carry ``cdc_int2_net`` on V1, and the settling bench the conversion's
   sensor.
