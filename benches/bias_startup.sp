@@ -76,6 +76,9 @@ let stop[1] = t_end
 
 * LAST TIME OUTSIDE THE 2% BAND
 * Rows of settle: IBP1, IBP2, op-amp 1 supply, op-amp 2 supply; columns: both starts.
+* IBP1 and IBP2 must end between 0.55 and 1.65 times the design current at typical, the
+* spread of the corners with some room. A bias that never started leaves only leakage, and
+* it counts as not settled within the whole time after that start.
 let settle = vector(8)
 let final = vector(8)
 let n = 0
@@ -98,6 +101,13 @@ foreach meter vm1 vm2 vamp1 vamp2
     if last lt start[k]
       let settle[2 * n + k] = 0
     end
+    if n lt 2
+      let share = level / ibias_design
+      if share lt 0.55 or share gt 1.65
+        echo "bias output current $&level A of $meter is outside its window around $&ibias_design A"
+        let settle[2 * n + k] = stop[k] - start[k]
+      end
+    end
     let final[2 * n + k] = level
     let k = k + 1
   end
@@ -105,19 +115,7 @@ foreach meter vm1 vm2 vamp1 vamp2
 end
 let settle_us = vecmax(settle[0,3]) * 1e6
 let amp_settle_us = vecmax(settle) * 1e6
-* FINAL CURRENTS IN THEIR WINDOW
-* IBP1 and IBP2 must end between 0.55 and 1.65 times the design current at typical, the
-* spread of the corners with some room. A bias that never started leaves only leakage.
-let k = 0
-while k < 4
-  let share = final[k] / ibias_design
-  if share lt 0.55 or share gt 1.65
-    let found = final[k]
-    echo "error: bias output current $&found A is outside its window around $&ibias_design A"
-    quit 2
-  end
-  let k = k + 1
-end
+
 let i_final_ua = final[1] * 1e6
 let i2_final_ua = final[3] * 1e6
 let amp1_ua = final[5] * 1e6
