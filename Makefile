@@ -62,3 +62,22 @@ test: setup netlists logic
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The schematic that LVS compares is the block without its estimated wire loads.
+INT1_CELLS := cdc_opamp1 cdc_tg cdc_offset_array cdc_ref_array
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/layout/cdc_int1.gds build/layout/cdc_int1.spice
+
+build/layout/cdc_int1.gds: layout/cdc_int1.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+build/layout/cdc_int1.spice: spice/cdc_int1.sp spice/cdc_int1_net.sp $(INT1_CELLS:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	sed 's/;.*//' $^ | awk 'tolower($$4) != "cparasitic"' >$@
