@@ -32,6 +32,7 @@ array set switch {
     bit_p {1 0.13 1}     bit_n {0.5 0.13 1}
 }
 
+set quiet {SENSE}  ;# nets kept a track away from their neighbours
 set grid 0.005
 set pitch 0.6    ;# track and jumper pitch
 set wire 0.3
@@ -135,23 +136,47 @@ proc mos_width {model l nf} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
-proc mos {model name x ybase wf l nf d g s} {
+# With two or more fingers the drain strips are joined by a Metal1 staple
+# above the diffusion and the device has one drain pin, so that a source
+# stub does not run between two drain stubs. Where the source is quiet the
+# staple reaches out to the left and the drain pin sits there.
+proc mos_pins {device x ybase} {
+    global quiet
+    lassign $device model name wf l nf d g s
+    set p [expr {$l + 0.38}]
+    set reach [expr {$nf > 1 && $s in $quiet ? 0.9 : 0}]
+    set ysd [expr {$ybase + max(0.22, $wf - 0.22)}]
+    set pins {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 0 && $nf > 1 && $i > 0} continue
+        set y [expr {$i % 2 == 0 && $nf > 1 ? $ybase + $wf + 0.4 : $ysd}]
+        set px [expr {$x + 0.15 + $i * $p - ($i % 2 ? 0 : $reach)}]
+        lappend pins [list [expr {$i % 2 ? $s : $d}] $px $y up]
+    }
+    lappend pins [list $g [expr {$x + [mos_width $model $l $nf] / 2.0}] [expr {$ybase - 0.29}] down]
+    return $pins
+}
+
+proc mos {device x ybase} {
+    lassign $device model name wf l nf
     set well [expr {$model eq "sg13_lv_pmos" ? 0.31 : 0}]
     place $model $name [expr {$x - $well}] [expr {$ybase - 0.37}] \
         [list w $wf l $l nf $nf topc 0 botc 1 conn_gates 1 \
              viasrc 0 viadrn 0 viagate 0 guard 0]
     set p [expr {$l + 0.38}]
-    set ysd [expr {$ybase + max(0.22, $wf - 0.22)}]
-    set pins {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + 0.15 + $i * $p}]
-        rect m1 [expr {$xs - 0.15}] [expr {$ysd - 0.15}] [expr {$xs + 0.15}] [expr {$ysd + 0.15}]
-        lappend pins [list [expr {$i % 2 ? $s : $d}] $xs $ysd up]
+    if {$nf > 1} {
+        for {set i 0} {$i <= $nf} {incr i 2} {
+            set xs [expr {$x + 0.15 + $i * $p}]
+            rect m1 [expr {$xs - 0.15}] [expr {$ybase + $wf - 0.3}] [expr {$xs + 0.15}] [expr {$ybase + $wf + 0.55}]
+        }
+        set reach [expr {[lindex $device 7] in $::quiet ? 0.9 : 0}]
+        rect m1 [expr {$x - $reach}] [expr {$ybase + $wf + 0.25}] [expr {$x + 0.3 + $nf * $p}] [expr {$ybase + $wf + 0.55}]
     }
-    set xg [expr {$x + [mos_width $model $l $nf] / 2.0}]
-    set yg [expr {$ybase - 0.29}]
-    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
-    lappend pins [list $g $xg $yg down]
+    set pins [mos_pins $device $x $ybase]
+    foreach pin $pins {
+        lassign $pin net px py
+        rect m1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+    }
     return $pins
 }
 
@@ -200,7 +225,7 @@ proc device_width {device} {
 proc device_height {device} {
     lassign $device model name wf l nf
     if {$model eq "rppd"} {return [expr {$l + 0.5}]}
-    return $wf
+    return [expr {$nf > 1 ? $wf + 0.6 : $wf}]
 }
 
 proc draw_device {device x ybase} {
@@ -208,7 +233,7 @@ proc draw_device {device x ybase} {
     if {$model eq "rppd"} {
         return [rppd $name [expr {$x + 0.3}] $ybase $wf $l $d $g]
     }
-    return [mos $model $name $x $ybase $wf $l $nf $d $g $s]
+    return [mos $device $x $ybase]
 }
 
 # ROWS AND CHANNELS
@@ -216,23 +241,34 @@ proc draw_device {device x ybase} {
 # Metal3 tracks below it for the gates and one above it for sources and
 # drains; Metal2 stubs run from each pin to its track. A net that reaches
 # more than one channel, or an edge of the block, gets one Metal4 jumper.
+# A quiet net gets its track with the tracks on either side left empty.
 proc left_edge {segments} {
+    global quiet
     set ends {}
     set result {}
     foreach segment [lsort -real -index 1 $segments] {
         lassign $segment net x1 x2
+        set width [expr {$net in $quiet ? 1 : 0}]
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.35 > $x1} {
+        while 1 {
+            set free 1
+            for {set t [expr {max(0, $track - $width)}]} {$t <= $track + $width} {incr t} {
+                if {$t < [llength $ends] && [lindex $ends $t] + 0.35 > $x1} {set free 0}
+            }
+            if {$free} break
             incr track
         }
-        if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
+        for {set t [expr {max(0, $track - $width)}]} {$t <= $track + $width} {incr t} {
+            while {[llength $ends] <= $t} {lappend ends -1e9}
+            lset ends $t $x2
+        }
         lappend result $net $track
     }
     return [list [llength $ends] $result]
 }
 
 proc block {cell rows exports {gap 0.5}} {
-    global pitch wire
+    global pitch wire quiet
     load $cell
     set width 0
     set row_pins {}
@@ -245,6 +281,9 @@ proc block {cell rows exports {gap 0.5}} {
         set placed {}
         set height 0
         foreach device $devices {
+            if {[lindex $device 4] > 1 && [lindex $device 7] in $quiet} {
+                set x [expr {$x + 0.9}]
+            }
             lappend placed [list $x $device]
             set x [expr {$x + [device_width $device] + $gap}]
             set height [expr {max($height, [device_height $device])}]
@@ -267,7 +306,7 @@ proc block {cell rows exports {gap 0.5}} {
             set pins [expr {$model eq "rppd" ?
                 [list [list [lindex $device 6] [expr {$x + 0.3 + $wf / 2.0}] 0 down] \
                       [list [lindex $device 5] [expr {$x + 0.3 + $wf / 2.0}] 0 up]] :
-                [mos_pin_list $device $x]}]
+                [mos_pins $device $x 0]}]
             foreach pin $pins {
                 lassign $pin net px py dir
                 set c [expr {2 * $r + ($dir eq "up")}]
@@ -315,13 +354,15 @@ proc block {cell rows exports {gap 0.5}} {
             if {$fixed ne "" && $step > 0} {error "jumper column for $net is taken"}
             if {$k < 2 || $k * $pitch > $width - 1.2} continue
             set free 1
+            set side [expr {$net in $quiet}]
             foreach u $used {
                 lassign $u uk ulo uhi
-                if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {set free 0; break}
+                if {abs($uk - $k) <= $side && $ulo <= $hi && $lo <= $uhi} {set free 0; break}
             }
             if {$free} break
         }
         lappend used [list $k $lo $hi]
+        if {$net in $quiet} {lappend used [list [expr {$k - 1}] $lo $hi] [list [expr {$k + 1}] $lo $hi]}
         set jumper($net) [list [expr {$k * $pitch}] $lo $hi]
         foreach c $channels {
             lappend channel_pins($c) [list $net [expr {$k * $pitch}]]
@@ -363,9 +404,12 @@ proc block {cell rows exports {gap 0.5}} {
     }
 
     # vertical positions
+    # Each tap lies above its row's source and drain channel, which keeps
+    # those stubs short.
     set y 0.5
     set ybases {}
     set channel_y {}
+    set taps {}
     set r 0
     foreach row $rows extent $row_extent {
         lassign $row kind tap
@@ -375,10 +419,11 @@ proc block {cell rows exports {gap 0.5}} {
         set y [expr {$y + 0.3 + $count * $pitch + 0.9}]
         lappend ybases $y
         set y [expr {$y + $height + 0.5}]
-        if {$tap ne ""} {set y [expr {$y + 1.0}]}
         set count [lindex $tracks [expr {2 * $r + 1}]]
         lappend channel_y [expr {$y + 0.3}]
         set y [expr {$y + 0.3 + $count * $pitch + 0.3}]
+        lappend taps [expr {$y + 0.3}]
+        if {$tap ne ""} {set y [expr {$y + 1.0}]}
         incr r
     }
     set height [expr {$y + 0.5}]
@@ -402,7 +447,7 @@ proc block {cell rows exports {gap 0.5}} {
             }
         }
         if {$tap ne ""} {
-            set ty [expr {$ybase + $rheight + 0.65}]
+            set ty [lindex $taps $r]
             set diff [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
             set cont [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
             rect $diff 0.4 [expr {$ty - 0.18}] [expr {$right - 0.4}] [expr {$ty + 0.18}]
@@ -457,17 +502,6 @@ proc block {cell rows exports {gap 0.5}} {
         dict lappend result $side $net $ty
     }
     return $result
-}
-
-proc mos_pin_list {device x} {
-    lassign $device model name wf l nf d g s
-    set p [expr {$l + 0.38}]
-    set pins {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend pins [list [expr {$i % 2 ? $s : $d}] [expr {$x + 0.15 + $i * $p}] 0 up]
-    }
-    lappend pins [list $g [expr {$x + [mos_width $model $l $nf] / 2.0}] 0 down]
-    return $pins
 }
 
 # CAPACITORS
@@ -767,11 +801,11 @@ proc sw {kind key d g s} {
 
 proc switches {} {
     set nrow [list \
-        [sw n sense_n SENSE X2 SUM] [sw n top_n TOP X2 SUM] [sw n top_gnd TOP G VSS] \
+        [sw n sense_n SUM X2 SENSE] [sw n top_n TOP X2 SUM] [sw n top_gnd TOP G VSS] \
         [sw n cs_sum CS1T K2 SUM] [sw n cs_gnd CS1T K2_N VSS] [sw n cs_dn CS1B S1D_N VSS] \
         [sw n reset_n SUM R1 V1]]
     set prow [list \
-        [sw p sense_p SENSE P1_N VREF] [sw p cs_up CS1B S1D_N VREF] [sw p reset_p SUM R1_N V1]]
+        [sw p sense_p VREF P1_N SENSE] [sw p cs_up CS1B S1D_N VREF] [sw p reset_p SUM R1_N V1]]
     set exports {{SUM top} {V1 top} {CS1T top} {CS1B top} {TOP bottom}}
     foreach net {SENSE VREF P1_N X2 G K2 K2_N S1D_N R1 R1_N VDD VSS} {
         lappend exports [list $net left]
@@ -1020,6 +1054,8 @@ foreach {block x0 y0b} [list $sw $xsw $ysw $lg $xlg $ylg] {
             set x [dict get $spine $net]
             hwire m3 [expr {$x - 0.15}] [expr {$x0 + 0.3}] $y
             via 3 $x $y
+        } elseif {$net eq "SENSE"} {
+            pin $net m3 [expr {$x0 + 0.3}] $y 0.6 0.3
         } else {
             hwire m3 0 [expr {$x0 + 0.3}] $y
             pin $net m3 0.3 $y 0.6 0.3
