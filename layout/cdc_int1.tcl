@@ -817,6 +817,7 @@ proc array_logic {} {
     global size
     set prow {}
     set nrow {}
+    set rows {}
 
     # reference DAC phase logic
     foreach side {A B} first {P1D P2D} second {P2D P1D} {
@@ -840,6 +841,10 @@ proc array_logic {} {
             [sw n gate_n RNA$k $code VSS] [sw n gate_n RNB$k $code VSS] [sw n gate_n RDN$k B_N RNB$k]
     }
 
+    lappend rows [list n VSS $nrow] [list p VDD $prow]
+    set prow {}
+    set nrow {}
+
     # offset slices, the fixed part first
     lappend prow [sw p off_fixed_up ODF P1D_N VREF]
     lappend nrow [sw n off_fixed_dn ODF P2D VSS]
@@ -850,19 +855,21 @@ proc array_logic {} {
             [sw n gate_n ONA$k OFFSET$k VSS] [sw n gate_n ONB$k OFFSET$k VSS] [sw n gate_n ODN$k P2D_N ONB$k]
     }
 
-    set exports {{VDD left} {VSS left} {VREF left}}
-    foreach net {P1D P1D_N P2D P2D_N BIT BIT_N} {lappend exports [list $net bottom]}
+    lappend rows [list n VSS $nrow] [list p VDD $prow]
+
+    # every connection leaves at the bottom
+    set exports {}
+    foreach net {VDD VSS VREF P1D P1D_N P2D P2D_N BIT BIT_N ODF} {lappend exports [list $net bottom]}
     for {set k 0} {$k < $size(off_bits)} {incr k} {
-        lappend exports [list OFFSET$k bottom] [list OD$k top]
+        lappend exports [list OFFSET$k bottom] [list OD$k bottom]
     }
     for {set k 0} {$k < $size(ref_bits)} {incr k} {
         lappend exports [list GAIN$k bottom]
     }
     for {set k 0} {$k <= $size(ref_bits)} {incr k} {
-        lappend exports [list RD$k top]
+        lappend exports [list RD$k bottom]
     }
-    lappend exports {ODF top}
-    return [block int1_logic [name_devices [list [list n VSS $nrow] [list p VDD $prow]] lg] $exports]
+    return [block int1_logic [name_devices $rows lg] $exports]
 }
 
 # ASSEMBLY
@@ -883,10 +890,11 @@ set lg [array_logic]
 load cdc_int1
 
 # floor plan
+# Supplies run in Metal4 spines up the left side and Metal3 straps along the
+# bottom. The trim array logic sits to the right of the arrays.
 set spine {VSS 2.0 VDD 5.0 VREF 8.0}
 set xl 12.0
-set ylg 8.0
-set yband [expr {$ylg + [dict get $lg height] + 1.5}]
+set yband 11.0
 set lines {}
 for {set k 0} {$k <= $size(ref_bits)} {incr k} {lappend lines RD$k}
 for {set k 0} {$k < $size(off_bits)} {incr k} {lappend lines OD$k}
@@ -939,16 +947,23 @@ foreach {net box} [list RD$size(ref_bits) $ref_fixed ODF $off_fixed] {
 }
 
 # ARRAY LOGIC
-set xlg [expr {($xl + $xarr - [dict get $lg width]) / 2.0}]
+set xlg [expr {$xarr + 5.0}]
+set ylg [expr {$yband + [llength $lines] * 0.6 + 2.0}]
 instance int1_logic $xlg $ylg
-set ylg_top [expr {$ylg + [dict get $lg height]}]
-foreach {net x} [dict get $lg top] {
-    set xd [expr {$xlg + $x}]
-    vwire m4 $xd [expr {$ylg_top - 0.2}] [expr {$ylg_top + 0.8}]
-    stack 2 4 $xd [expr {$ylg_top + 0.6}]
-    vwire m2 $xd [expr {$ylg_top + 0.6}] $bandy($net) 0.2
-    via 2 $xd $bandy($net)
-    lappend span($net) $xd
+foreach {net x} [dict get $lg bottom] {
+    set x [expr {$xlg + $x}]
+    if {[info exists bandy($net)]} {
+        vwire m4 $x [expr {$bandy($net) - 0.15}] [expr {$ylg + 0.2}]
+        via 3 $x $bandy($net)
+        lappend span($net) $x
+    } elseif {[dict exists $spine $net]} {
+        set y [expr {[dict get $spine $net]}]
+        vwire m4 $x [expr {$y - 0.15}] [expr {$ylg + 0.2}]
+        via 3 $x $y 0.4
+    } else {
+        vwire m4 $x 0 [expr {$ylg + 0.2}]
+        pin $net m4 $x 0.3 0.3 0.6
+    }
 }
 foreach net $lines {
     hwire m3 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.3}] \
@@ -1036,10 +1051,12 @@ set spine_top $ysw_top
 dict for {net x} $spine {
     vwire m4 $x 1.0 $spine_top 2.0
 }
-hwire m3 1.0 [expr {$xr + 5.0}] 2.0 2.0
-hwire m3 4.0 [expr {$xr + 5.0}] 5.0 2.0
-via 3 2.0 2.0 0.4
-via 3 5.0 5.0 0.4
+# each strap lies at the height of its spine's x
+dict for {net y} $spine {
+    set x2 [expr {$net eq "VREF" ? $xlg + [dict get $lg width] : $xr + 5.0}]
+    hwire m3 1.0 $x2 $y 2.0
+    via 3 $y $y 0.4
+}
 foreach {net x} [list VSS [expr {$xr + 1.0}] VDD [expr {$xr + 4.0}]] {
     vwire m4 $x 1.0 $yamp_top 2.0
     via 3 $x [expr {$net eq "VSS" ? 2.0 : 5.0}] 0.4
@@ -1047,7 +1064,7 @@ foreach {net x} [list VSS [expr {$xr + 1.0}] VDD [expr {$xr + 4.0}]] {
     hwire m3 [expr {$xamp + [dict get $amp core] - 0.3}] [expr {$x + 0.15}] $y
     via 3 $x $y
 }
-foreach {block x0 y0b} [list $sw $xsw $ysw $lg $xlg $ylg] {
+foreach {block x0 y0b} [list $sw $xsw $ysw] {
     dict for {net y} [dict get $block left] {
         set y [expr {$y0b + $y}]
         if {[dict exists $spine $net]} {
@@ -1070,11 +1087,6 @@ hwire m3 [expr {$xamp + [dict get $amp core] - 0.3}] [expr {$xr + 7.0}] $y
 pin IBP m3 [expr {$xr + 6.7}] $y 0.6 0.3
 rect m5 [dict get $row right] [expr {$y0 + 2.5}] [expr {$xr + 7.0}] [expr {$y0 + 4.5}]
 pin V1 m5 [expr {$xr + 6.0}] [expr {$y0 + 3.5}] 2.0 2.0
-foreach {net x} [dict get $lg bottom] {
-    set x [expr {$xlg + $x}]
-    vwire m4 $x 0 [expr {$ylg + 0.2}]
-    pin $net m4 $x 0.3 0.3 0.6
-}
 set y [expr {$yarr + 1.0}]
 foreach net {P1 P2 P2_N G_N X2_N S1D} {
     hwire m3 0 0.6 $y
