@@ -81,3 +81,6 @@ build/layout/cdc_int1.gds: layout/cdc_int1.tcl
 build/layout/cdc_int1.spice: spice/cdc_int1.sp spice/cdc_int1_net.sp $(INT1_CELLS:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	sed 's/;.*//' $^ | awk 'tolower($$4) != "cparasitic"' >$@
+
+# the sign-off of cdc_int1 reads the layout and its schematic
+test: layout
