@@ -1,5 +1,6 @@
 # SIZES AND COUNTS
-# Widths are totals in um. A device is drawn as units of unit_w, repeated.
+# Widths are totals in um. Matched devices are split into the given number of
+# units, two fingers each for the pair, M6 and M8.
 array set size {
     pair_w 40  pair_l 2  pair_units 4
     mirror_w 10  mirror_l 2  mirror_units 2
@@ -33,6 +34,7 @@ array set switch {
 }
 
 set quiet {SENSE}  ;# nets kept a track away from their neighbours
+set phases {P1 P1_N P2 P2_N X2 X2_N G G_N K2 K2_N S1D S1D_N R1 R1_N}  ;# clock ports of the switches
 set grid 0.005
 set pitch 0.6    ;# track and jumper pitch
 set wire 0.3
@@ -98,9 +100,9 @@ proc pin {name layer x y {w 0.6} {h 0.6}} {
 }
 
 # DEVICES
-# A device is placed with the bottom of its channel region at ybase and
-# returns its pins, each {net x y direction}. S/D pins are taken up to the
-# channel above the row and gates down to the channel below.
+# A device is {model name width length fingers d g s}, with the finger width.
+# It is drawn with its diffusion starting at ybase and returns its pins, each
+# {net x y direction}: sources and drains go up, gates down.
 # The kit's generators are called directly, so that every cell gets a name
 # from its sizes. Magic's own gencell names are a 30-bit hash of the
 # parameters, which collided here and merged two devices into one cell.
@@ -271,7 +273,6 @@ proc block {cell rows exports {gap 0.5}} {
     global pitch wire quiet
     load $cell
     set width 0
-    set row_pins {}
     set row_extent {}
 
     # device positions along each row
@@ -302,7 +303,6 @@ proc block {cell rows exports {gap 0.5}} {
         foreach item $placed {
             lassign $item x device
             lassign $device model name wf l nf
-            set ybase 0
             set pins [expr {$model eq "rppd" ?
                 [list [list [lindex $device 6] [expr {$x + 0.3 + $wf / 2.0}] 0 down] \
                       [list [lindex $device 5] [expr {$x + 0.3 + $wf / 2.0}] 0 up]] :
@@ -361,6 +361,7 @@ proc block {cell rows exports {gap 0.5}} {
             }
             if {$free} break
         }
+        if {!$free} {error "no jumper column for $net"}
         lappend used [list $k $lo $hi]
         if {$net in $quiet} {lappend used [list [expr {$k - 1}] $lo $hi] [list [expr {$k + 1}] $lo $hi]}
         set jumper($net) [list [expr {$k * $pitch}] $lo $hi]
@@ -527,19 +528,6 @@ proc top_strap {x y xend} {
     stack 3 5 $xv $y
 }
 
-# MATCHED GROUPS
-# Two rows, each unit of a device placed point-symmetric about the centre.
-proc centroid_rows {half} {
-    set lower $half
-    set upper [lreverse $half]
-    return [list $lower $upper]
-}
-
-proc repeat {count item} {
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {lappend result $item}
-    return $result
-}
 
 # OP-AMP 1
 proc opamp {{inp INP}} {
@@ -553,21 +541,33 @@ proc opamp {{inp INP}} {
     for {set i 0} {$i < $size(pair_units) / 2} {incr i} {
         lappend half [expr {$i % 2 ? $m2 : $m1}] [expr {$i % 2 ? $m1 : $m2}]
     }
-    lassign [centroid_rows $half] pair_lower pair_upper
+    set pair_upper [lreverse $half]
 
+    # Bias mirror bank: two rows, the upper one the lower reversed, so that
+    # every device is point-symmetric about the centre. MB and MBC sit in the
+    # middle and MT is spread along the row.
     set unit [list sg13_lv_pmos - $size(pbias_unit) $size(pbias_l) 1]
-    set total [expr {$size(mb_units) + $size(mt_units) + $size(m7_units) + $size(mbc_units)}]
-    set slots [repeat [expr {$total / 2}] [concat $unit OUT IBP VDD]]
-    set middle [expr {$total / 4}]
-    lset slots [expr {$middle - 1}] [concat $unit IBP IBP VDD]
-    lset slots $middle [concat $unit VCAS IBP VDD]
-    set spread [expr {$total / 2 / ($size(mt_units) / 2 + 1)}]
-    for {set i 1} {$i <= $size(mt_units) / 2} {incr i} {
-        set k [expr {$i * $spread - ($i > $size(mt_units) / 4)}]
-        if {$k == $middle - 1 || $k == $middle} {incr k 2}
-        lset slots $k [concat $unit TAIL IBP VDD]
+    set positions [expr {($size(mb_units) + $size(mt_units) + $size(m7_units) + $size(mbc_units)) / 2}]
+    set slots [lrepeat $positions [concat $unit OUT IBP VDD]]
+    set middle [expr {$positions / 2}]
+    set taken {}
+    for {set j 0} {$j < $size(mb_units) / 2} {incr j} {
+        lset slots [expr {$middle - 1 - $j}] [concat $unit IBP IBP VDD]
+        lappend taken [expr {$middle - 1 - $j}]
     }
-    lassign [centroid_rows $slots] bank_lower bank_upper
+    for {set j 0} {$j < $size(mbc_units) / 2} {incr j} {
+        lset slots [expr {$middle + $j}] [concat $unit VCAS IBP VDD]
+        lappend taken [expr {$middle + $j}]
+    }
+    set count [expr {$size(mt_units) / 2}]
+    for {set j 0} {$j < $count} {incr j} {
+        set k [expr {int(($j + 0.5) * $positions / $count)}]
+        while {$k in $taken} {incr k}
+        lset slots $k [concat $unit TAIL IBP VDD]
+        lappend taken $k
+    }
+    set bank_lower $slots
+    set bank_upper [lreverse $slots]
     set bdummy [concat $unit VDD VDD VDD]
 
     set mw [expr {double($size(mirror_w)) / $size(mirror_units)}]
@@ -580,7 +580,7 @@ proc opamp {{inp INP}} {
         lappend mirror $m3 $m4
     }
     set mirror [concat $mirror [lreverse $mirror]]
-    set m6_half [repeat [expr {$size(m6_units) / 2}] $m6]
+    set m6_half [lrepeat [expr {$size(m6_units) / 2}] $m6]
 
     set m8 [list sg13_lv_nmos - [expr {$size(m8_w) / $size(m8_units) / 2.0}] $size(m8_l) 2 OUT VCAS C]
     set mnc [list sg13_lv_nmos - $size(mnc_w) $size(mnc_l) 1 VD VD VSS]
@@ -607,11 +607,11 @@ proc opamp {{inp INP}} {
 
     set rows [list \
         [list r VSS $resistors] \
-        [list n VSS [concat [repeat $size(m8_units) $m8] [list $mnc]]] \
+        [list n VSS [concat [lrepeat $size(m8_units) $m8] [list $mnc]]] \
         [list n VSS [concat [list $ndummy] $m6_half $mirror $m6_half [list $ndummy]]] \
         [list p VDD [concat [list $bdummy] $bank_lower [list $bdummy]]] \
         [list p VDD [concat [list $bdummy] $bank_upper [list $bdummy]]] \
-        [list p VDD [concat [list $pdummy] $pair_lower [list $pdummy]]] \
+        [list p VDD [concat [list $pdummy] $half [list $pdummy]]] \
         [list p VDD [concat [list $pdummy] $pair_upper [list $pdummy]]]]
     set exports {{INN top} {OUT top} {OUT right} {Z right} {IBP right} {VDD right} {VSS right}}
     if {$inp ne "VSS"} {lappend exports [list $inp top]}
@@ -663,8 +663,7 @@ proc cint_row {x0 y0} {
     set big [expr {max($pint, $ps)}]
     set yc [expr {$y0 + 5.5 + $big / 2.0}]
     set x [expr {$x0 + 6.0}]
-    set k 0
-    foreach kind [lrepeat $count x] {
+    for {set k 0} {$k < $count} {} {
         set kind [expr {$k % 2 ? $second : $first}]
         set plate [expr {$kind eq "cint" ? $pint : $ps}]
         set side $size(${kind}_side)
@@ -807,8 +806,10 @@ proc switches {} {
     set prow [list \
         [sw p sense_p VREF P1_N SENSE] [sw p cs_up CS1B S1D_N VREF] [sw p reset_p SUM R1_N V1]]
     set exports {{SUM top} {V1 top} {CS1T top} {CS1B top} {TOP bottom}}
-    foreach net {SENSE VREF P1_N X2 G K2 K2_N S1D_N R1 R1_N VDD VSS} {
-        lappend exports [list $net left]
+    set nets {VDD VSS}
+    foreach device [concat $nrow $prow] {lappend nets {*}[lrange $device 5 7]}
+    foreach net [concat $::phases SENSE VREF VDD VSS] {
+        if {$net in $nets} {lappend exports [list $net left]}
     }
     return [block int1_switches [name_devices [list [list n VSS $nrow] [list p VDD $prow]] sw] $exports]
 }
@@ -1087,8 +1088,10 @@ hwire m3 [expr {$xamp + [dict get $amp core] - 0.3}] [expr {$xr + 7.0}] $y
 pin IBP m3 [expr {$xr + 6.7}] $y 0.6 0.3
 rect m5 [dict get $row right] [expr {$y0 + 2.5}] [expr {$xr + 7.0}] [expr {$y0 + 4.5}]
 pin V1 m5 [expr {$xr + 6.0}] [expr {$y0 + 3.5}] 2.0 2.0
+# clock ports that no switch uses yet
 set y [expr {$yarr + 1.0}]
-foreach net {P1 P2 P2_N G_N X2_N S1D} {
+foreach net $phases {
+    if {[dict exists [dict get $sw left] $net]} continue
     hwire m3 0 0.6 $y
     pin $net m3 0.3 $y 0.6 0.3
     set y [expr {$y + 1.2}]
