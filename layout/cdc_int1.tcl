@@ -995,9 +995,11 @@ foreach box [list $ref_fixed $off_fixed] {
     rect m6 [expr {$xc - 2.0}] [expr {$y1 - 2.0}] [expr {$xc + 2.0}] $ytop
 }
 
-# Metal5 shield on VSS under the TOP bus, open around the TOP via
-rect m5 1.0 [expr {$ytb - 0.5}] [expr {$xtop - 1.2}] [expr {$ytb + 2.5}]
-rect m5 [expr {$xtop + 1.2}] [expr {$ytb - 0.5}] $xarr [expr {$ytb + 2.5}]
+# Metal5 shield on VSS under the TOP bus, with a window for the TOP via
+rect m5 1.0 [expr {$ytb - 2.5}] [expr {$xtop - 1.2}] [expr {$ytb + 2.5}]
+rect m5 [expr {$xtop + 1.2}] [expr {$ytb - 2.5}] $xarr [expr {$ytb + 2.5}]
+rect m5 [expr {$xtop - 1.2}] [expr {$ytb - 2.5}] [expr {$xtop + 1.2}] [expr {$ytop - 1.2}]
+rect m5 [expr {$xtop - 1.2}] [expr {$ytop + 1.2}] [expr {$xtop + 1.2}] [expr {$ytb + 2.5}]
 via 4 2.0 $ytop 0.4
 
 # dummy rings to the shield
