@@ -68,7 +68,7 @@ clean:
 INT1_CELLS := cdc_opamp1 cdc_tg cdc_offset_array cdc_ref_array
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-png
 
 layout: build/layout/cdc_int1.gds build/layout/cdc_int1.spice
 
@@ -84,3 +84,8 @@ build/layout/cdc_int1.spice: spice/cdc_int1.sp spice/cdc_int1_net.sp $(INT1_CELL
 
 # the sign-off of cdc_int1 reads the layout and its schematic
 test: layout
+
+# The picture in doc/ is generated, and committed with this rule.
+layout-png: build/layout/cdc_int1.gds
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp \
+	    -rd png=doc/cdc_int1_layout.png -rd width=1000 -r layout/picture.py
