@@ -105,7 +105,7 @@ proc pin {name layer x y {w 0.6} {h 0.6}} {
 # {net x y direction}: sources and drains go up, gates down.
 # The kit's generators are called directly, so that every cell gets a name
 # from its sizes. Magic's own gencell names are a 30-bit hash of the
-# parameters, which collided here and merged two devices into one cell.
+# parameters, which can collide and then merge two devices into one cell.
 proc kit_cell {model params} {
     set name $model
     foreach key {w l nf} {
@@ -903,8 +903,6 @@ lappend lines ODF
 set yarr [expr {$yband + [llength $lines] * 0.6 + 2.0}]
 
 # TRIM ARRAYS
-set rplate [expr {$size(ref_fixed) + 1.2}]
-set oplate [expr {$size(off_fixed) + 1.2}]
 set ref_fixed [fixed_plates rfix $xl $yarr $size(ref_fixed) 1 $size(ref_fixed_plates)]
 set x [expr {[lindex $ref_fixed 2] + 5.0}]
 set ref [unit_array ref $x $yarr $size(ref_unit) $size(ref_cols) $size(ref_rows) \
