@@ -3,8 +3,8 @@
 # units, two fingers each for the pair, M6 and M8.
 array set size {
     pair_w 40  pair_l 2  pair_units 4
-    mirror_w 10  mirror_l 2  mirror_units 2
-    m6_w 64  m6_l 0.5  m6_units 4
+    mirror_w 5  mirror_l 1  mirror_units 2
+    m6_w 60  m6_l 1  m6_units 6
     m8_w 40  m8_l 0.5  m8_units 4
     pbias_unit 4  pbias_l 1
     mb_units 2  mt_units 8  m7_units 48  mbc_units 2
@@ -20,11 +20,11 @@ array set size {
 
 # Switches: {width length fingers}
 array set switch {
-    sense_n {4 0.13 2}   sense_p {6 0.13 2}
+    sense_n {4 0.13 2}   sense_p {4 0.13 2}
     top_n {4 0.13 2}     top_gnd {4 0.13 2}
     cs_sum {2 0.13 1}    cs_gnd {2 0.13 1}
     cs_up {2 0.13 1}     cs_dn {1 0.13 1}
-    reset_n {6 0.3 2}    reset_p {8 0.13 4}
+    reset_n {6 0.3 2}    reset_p {8 0.13 4}    reset_gnd {0.5 0.13 1}
     off_up {2 0.13 1}    off_dn {0.5 0.5 1}
     off_fixed_up {4 0.13 2}  off_fixed_dn {1 0.5 1}
     ref_up {0.6 0.13 1}  ref_dn {0.3 0.13 1}
@@ -802,9 +802,10 @@ proc switches {} {
     set nrow [list \
         [sw n sense_n SUM X2 SENSE] [sw n top_n TOP X2 SUM] [sw n top_gnd TOP G VSS] \
         [sw n cs_sum CS1T K2 SUM] [sw n cs_gnd CS1T K2_N VSS] [sw n cs_dn CS1B S1D_N VSS] \
-        [sw n reset_n SUM R1 V1]]
+        [sw n reset_n V1 R1 RMID] [sw n reset_n SUM R1 RMID] [sw n reset_gnd RMID R1_N VSS]]
     set prow [list \
-        [sw p sense_p VREF P1_N SENSE] [sw p cs_up CS1B S1D_N VREF] [sw p reset_p SUM R1_N V1]]
+        [sw p sense_p VREF P1_N SENSE] [sw p cs_up CS1B S1D_N VREF] \
+        [sw p reset_p V1 R1_N RMID] [sw p reset_p SUM R1_N RMID]]
     set exports {{SUM top} {V1 top} {CS1T top} {CS1B top} {TOP bottom}}
     set nets {VDD VSS}
     foreach device [concat $nrow $prow] {lappend nets {*}[lrange $device 5 7]}
