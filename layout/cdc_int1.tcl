@@ -1,82 +1,22 @@
-# SIZES AND COUNTS
-# Widths are totals in um. Matched devices are split into the given number of
-# units, two fingers each for the pair, M6 and M8.
+# SIZES
+# Plate sides in um. Each fixed or coarse part of an array is {bottom-plate net, side, plates}.
 array set size {
-    pair_w 40  pair_l 2  pair_units 4
-    mirror_w 5  mirror_l 1  mirror_units 2
-    m6_w 60  m6_l 1  m6_units 6
-    m8_w 40  m8_l 0.5  m8_units 4
-    pbias_unit 4  pbias_l 1
-    mb_units 2  mt_units 8  m7_units 48  mbc_units 2
-    mnc_w 1.6  mnc_l 0.5
-    rc_l 50  rz_l 8  res_w 0.5
-    cc_side 20
-    cint_side 48.3  cint_plates 4
-    cs_side 43.2  cs_plates 3
-    off_bits 6  ref_bits 4
-    off_unit 5.42  off_cols 9  off_rows 7  off_fixed 19.1  off_fixed_plates 4
-    ref_unit 3.48  ref_cols 3  ref_rows 5  ref_fixed 19.27  ref_fixed_plates 2
+    cint_side 48.3  cint_plates 4  cs_side 43.2  cs_plates 3  cc_side 20
+    off_unit 5.42  off_cols 9  off_rows 7  off_bits 6
+    ref_unit 3.48  ref_cols 3  ref_rows 5  ref_bits 4
 }
-
-# Switches: {width length fingers}
-array set switch {
-    sense_n {4 0.13 2}   sense_p {4 0.13 2}
-    top_n {4 0.13 2}     top_gnd {4 0.13 2}
-    cs_sum {2 0.13 1}    cs_gnd {2 0.13 1}
-    cs_up {2 0.13 1}     cs_dn {1 0.13 1}
-    reset_n {6 0.3 2}    reset_p {8 0.13 4}    reset_gnd {0.5 0.13 1}
-    off_up {2 0.13 1}    off_dn {0.5 0.5 1}
-    off_fixed_up {4 0.13 2}  off_fixed_dn {1 0.5 1}
-    ref_up {0.6 0.13 1}  ref_dn {0.3 0.13 1}
-    ref_fixed_up {2 0.13 1}  ref_fixed_dn {0.6 0.5 1}
-    gate_p {0.6 0.13 1}  gate_n {0.5 0.13 1}
-    bit_p {1 0.13 1}     bit_n {0.5 0.13 1}
-}
-
-set quiet {SENSE}  ;# nets kept a track away from their neighbours
-set phases {P1 P1_N P2 P2_N X2 X2_N G G_N K2 K2_N S1D S1D_N R1 R1_N}  ;# clock ports of the switches
-set grid 0.005
-set pitch 0.6    ;# track and jumper pitch
-set wire 0.3
+set off_large {{DF 19.1 4}}
+set ref_large {{D4 19.27 2}}
 
 # PAINT
 proc snapped {v} {
-    global grid
-    return [expr {round($v / $grid) * $grid}]
+    return [expr {round($v / 0.005) * 0.005}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
     box [snapped [expr {min($x1, $x2)}]] [snapped [expr {min($y1, $y2)}]] \
         [snapped [expr {max($x1, $x2)}]] [snapped [expr {max($y1, $y2)}]]
     paint $layer
-}
-
-proc centred {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# metal levels 1 to 7 are m1 .. m5, TopMetal1 (m6) and TopMetal2 (m7)
-proc via {level x y {pad 0.3}} {
-    if {$level < 5} {
-        centred m$level $x $y $pad $pad
-        centred m[expr {$level + 1}] $x $y $pad $pad
-        centred via$level $x $y 0.2 0.2
-    } elseif {$level == 5} {
-        centred m5 $x $y 0.82 0.82
-        centred m6 $x $y 1.64 1.64
-        centred via5 $x $y 0.62 0.62
-    } else {
-        centred m6 $x $y 2.0 2.0
-        centred m7 $x $y 2.0 2.0
-        centred via6 $x $y 1.9 1.9
-    }
-}
-
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y 0.4
-    }
 }
 
 proc hwire {layer x1 x2 y {w 0.3}} {
@@ -87,35 +27,45 @@ proc vwire {layer x y1 y2 {w 0.3}} {
     rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
-proc label_net {name layer x y} {
-    box [snapped $x] [snapped $y] [snapped $x] [snapped $y]
-    label $name FreeSans 0.3 0 0 0 c $layer
+proc square {layer x y side} {
+    rect $layer [expr {$x - $side / 2.0}] [expr {$y - $side / 2.0}] [expr {$x + $side / 2.0}] [expr {$y + $side / 2.0}]
 }
 
+# metal levels 1 to 7 are m1 .. m5, TopMetal1 (m6) and TopMetal2 (m7)
+proc via {level x y {pad 0.3}} {
+    lassign [expr {$level < 5 ? [list 0.2 $pad $pad] : [dict get {5 {0.62 0.82 1.64} 6 {1.9 2.0 2.0}} $level]}] cut lower upper
+    square m$level $x $y $lower
+    square m[expr {$level + 1}] $x $y $upper
+    square via$level $x $y $cut
+}
+
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {via $level $x $y 0.4}
+}
+
+# Port label on metal; its place is kept for the level above
 proc pin {name layer x y {w 0.6} {h 0.6}} {
-    centred $layer $x $y $w $h
+    global cell pins
+    dict set pins $cell $name [list $x $y]
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
     box [snapped $x] [snapped $y] [snapped $x] [snapped $y]
     label $name FreeSans 0.3 0 0 0 c $layer
     port make
 }
 
 # DEVICES
-# A device is {model name width length fingers d g s}, with the finger width.
-# It is drawn with its diffusion starting at ybase and returns its pins, each
-# {net x y direction}: sources and drains go up, gates down.
-# The kit's generators are called directly, so that every cell gets a name
-# from its sizes. Magic's own gencell names are a 30-bit hash of the
-# parameters, which can collide and then merge two devices into one cell.
+# The kit's generators are called directly, so that every cell is named after its sizes.
+# Magic's own gencell names are a 30-bit hash of the parameters, which can collide and then
+# draw two different devices into one cell.
 proc kit_cell {model params} {
     set name $model
-    foreach key {w l nf} {
+    foreach key {w l nf topc} {
         if {[dict exists $params $key]} {
             append name _$key[string map {. p} [format %g [dict get $params $key]]]
         }
     }
     if {[cellname list exists $name] == 0} {
-        set params [dict merge [sg13g2::${model}_defaults] $params]
-        set params [sg13g2::${model}_check $params]
+        set params [sg13g2::${model}_check [dict merge [sg13g2::${model}_defaults] $params]]
         cellname create $name
         magic::pushstack $name
         sg13g2::${model}_draw $params
@@ -127,975 +77,778 @@ proc kit_cell {model params} {
     return $name
 }
 
-proc place {model name x y params} {
-    set cell [kit_cell $model $params]
-    box [snapped $x] [snapped $y] [snapped $x] [snapped $y]
-    getcell $cell
-    identify $name
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [snapped $x] [snapped $y]
 }
 
-proc mos_width {model l nf} {
-    return [expr {$nf * ($l + 0.38) + 0.3}]
+# Metal2 tracks: each tap and riser adds its x to the track of its net at that height, and
+# lines draws every track from its first x to its last.
+proc track {net y x {layer m2}} {
+    global tracks
+    dict lappend tracks [list $net [snapped $y] $layer] $x
 }
 
-# With two or more fingers the drain strips are joined by a Metal1 staple
-# above the diffusion and the device has one drain pin, so that a source
-# stub does not run between two drain stubs. Where the source is quiet the
-# staple reaches out to the left and the drain pin sits there.
-proc mos_pins {device x ybase} {
-    global quiet
-    lassign $device model name wf l nf d g s
-    set p [expr {$l + 0.38}]
-    set reach [expr {$nf > 1 && $s in $quiet ? 0.9 : 0}]
-    set ysd [expr {$ybase + max(0.22, $wf - 0.22)}]
-    set pins {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2 == 0 && $nf > 1 && $i > 0} continue
-        set y [expr {$i % 2 == 0 && $nf > 1 ? $ybase + $wf + 0.4 : $ysd}]
-        set px [expr {$x + 0.15 + $i * $p - ($i % 2 ? 0 : $reach)}]
-        lappend pins [list [expr {$i % 2 ? $s : $d}] $px $y up]
+proc lines {} {
+    global tracks
+    dict for {key xs} $tracks {
+        lassign $key net y layer
+        hwire $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
     }
-    lappend pins [list $g [expr {$x + [mos_width $model $l $nf] / 2.0}] [expr {$ybase - 0.29}] down]
-    return $pins
+    set tracks {}
+}
+set tracks {}
+
+# Metal1 stub from a strip or gate contact at y0 to a via onto the track of net at y
+proc tap {net x y0 y} {
+    vwire m1 $x $y0 $y 0.26
+    via 1 $x $y
+    track $net $y $x
 }
 
-proc mos {device x ybase} {
-    lassign $device model name wf l nf
-    set well [expr {$model eq "sg13_lv_pmos" ? 0.31 : 0}]
-    place $model $name [expr {$x - $well}] [expr {$ybase - 0.37}] \
-        [list w $wf l $l nf $nf topc 0 botc 1 conn_gates 1 \
-             viasrc 0 viadrn 0 viagate 0 guard 0]
+# Metal3 riser with a via onto each track that it crosses at the heights given
+proc riser {net x ys {y1 ""} {y2 ""}} {
+    set low [expr {$y1 eq "" ? [tcl::mathfunc::min {*}$ys] - 0.15 : $y1}]
+    set high [expr {$y2 eq "" ? [tcl::mathfunc::max {*}$ys] + 0.15 : $y2}]
+    vwire m3 $x $low $high
+    foreach y $ys {
+        via 2 $x $y
+        track $net $y $x
+    }
+}
+
+# Gate contact of a device: Metal1 pad or strap, via stack up to Metal3
+proc gate_stack {x y} {
+    stack 1 3 $x $y
+}
+
+# One device of nf fingers, all on one gate. x is the centre of the first strip, edge the
+# y of the diffusion edge on the gate side, and dir 1 puts the gates below the diffusion,
+# -1 above. nets names every strip from left to right; each strip taps its net's track in
+# at, a dict of heights. Returns a point on the gate contact, at a finger's centre and
+# far enough out for a via pad.
+proc fingers {model w l nets x edge dir at} {
+    set nf [expr {[llength $nets] - 1}]
     set p [expr {$l + 0.38}]
-    if {$nf > 1} {
-        for {set i 0} {$i <= $nf} {incr i 2} {
-            set xs [expr {$x + 0.15 + $i * $p}]
-            rect m1 [expr {$xs - 0.15}] [expr {$ybase + $wf - 0.3}] [expr {$xs + 0.15}] [expr {$ybase + $wf + 0.55}]
+    set cell [kit_cell $model [list w $w l $l nf $nf topc [expr {$dir < 0}] botc [expr {$dir > 0}] \
+        conn_gates 1 viasrc 0 viadrn 0 viagate 0 guard 0]]
+    place $cell [expr {$x + $nf * $p / 2.0}] [expr {$edge + $dir * ($w / 2.0 - 0.095)}]
+    set middle [expr {$edge + $dir * $w / 2.0}]
+    set i 0
+    foreach net $nets {
+        if {[dict exists $at $net]} {
+            tap $net [expr {$x + $i * $p}] $middle [dict get $at $net]
         }
-        set reach [expr {[lindex $device 7] in $::quiet ? 0.9 : 0}]
-        rect m1 [expr {$x - $reach}] [expr {$ybase + $wf + 0.25}] [expr {$x + 0.3 + $nf * $p}] [expr {$ybase + $wf + 0.55}]
+        incr i
     }
-    set pins [mos_pins $device $x $ybase]
-    foreach pin $pins {
-        lassign $pin net px py
-        rect m1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-    }
-    return $pins
+    return [list [expr {$x + (($nf - 1) / 2 + 0.5) * $p}] [expr {$edge - $dir * 0.35}]]
 }
 
-# The resistors are the kit's KLayout PCells, read back as they are drawn,
+# Body ties: a tap strip on Metal1
+proc tie {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    rect $diff $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect ${diff}cont [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    hwire m1 [expr {$x1 + 0.05}] [expr {$x2 - 0.05}] $y
+}
+
+# The resistors are the kit's KLayout PCell, turned to lie along x and read back as drawn,
 # because Magic leaves EXTBlock out of the GDS of its own rppd.
-proc pcell_library {file cells} {
-    set code "import os, sys\n"
-    append code "k = os.environ\['PDK_ROOT'\] + '/ihp-sg13g2/libs.tech/klayout/python'\n"
+proc resistors {lengths} {
+    set code "import os, sys\nk = os.environ\['PDK_ROOT'\] + '/ihp-sg13g2/libs.tech/klayout/python'\n"
     append code "sys.path\[:0\] = \[k, k + '/pycell4klayout-api/source/python'\]\n"
-    append code "import pya, sg13g2_pycell_lib\n"
-    append code "layout = pya.Layout()\n"
-    foreach {name pcell params} $cells {
-        set values {}
-        foreach {key value} $params {lappend values "'$key': $value"}
-        append code "top = layout.create_cell('$name')\n"
-        append code "cell = layout.create_cell('$pcell', 'SG13_dev', {[join $values {, }]})\n"
-        append code "top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))\n"
+    append code "import pya, sg13g2_pycell_lib\nlayout = pya.Layout()\n"
+    foreach l $lengths {
+        append code "top = layout.create_cell('rppd_l[string map {. p} $l]')\n"
+        append code "cell = layout.create_cell('rppd', 'SG13_dev', {'w': '0.5u', 'l': '${l}u', 'b': 0})\n"
+        append code "top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R90)))\n"
         append code "top.flatten(True)\n"
     }
-    append code "layout.write('$file')\n"
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python - << $code
+    append code "layout.write('resistors.gds')\n"
+    exec [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}] - << $code
     gds readonly true
-    gds read $file
+    gds read resistors.gds
 }
 
-proc rppd_name {w l} {
-    return [format "rppd_%d_%d" [expr {round($w * 1000)}] [expr {round($l * 1000)}]]
+# rppd of length l along x, its left contact at x y; returns the right contact's x
+proc resistor {l x y} {
+    place rppd_l[string map {. p} $l] [expr {$x + $l + 0.28}] [expr {$y - 0.25}]
+    return [expr {$x + $l + 0.56}]
 }
-
-proc rppd {name x ybase w l top bottom} {
-    set cell [rppd_name $w $l]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [snapped $x] [snapped [expr {$ybase + 0.06}]]
-    set xc [expr {$x + $w / 2.0}]
-    return [list [list $bottom $xc [expr {$ybase - 0.22}] down] \
-                 [list $top $xc [expr {$ybase + 0.34 + $l}] up]]
-}
-
-proc device_width {device} {
-    lassign $device model name wf l nf
-    if {$model eq "rppd"} {return [expr {$wf + 0.6}]}
-    return [mos_width $model $l $nf]
-}
-
-proc device_height {device} {
-    lassign $device model name wf l nf
-    if {$model eq "rppd"} {return [expr {$l + 0.5}]}
-    return [expr {$nf > 1 ? $wf + 0.6 : $wf}]
-}
-
-proc draw_device {device x ybase} {
-    lassign $device model name wf l nf d g s
-    if {$model eq "rppd"} {
-        return [rppd $name [expr {$x + 0.3}] $ybase $wf $l $d $g]
-    }
-    return [mos $device $x $ybase]
-}
-
-# ROWS AND CHANNELS
-# A block is a stack of device rows. Each row has a channel of horizontal
-# Metal3 tracks below it for the gates and one above it for sources and
-# drains; Metal2 stubs run from each pin to its track. A net that reaches
-# more than one channel, or an edge of the block, gets one Metal4 jumper.
-# A quiet net gets its track with the tracks on either side left empty.
-proc left_edge {segments} {
-    global quiet
-    set ends {}
-    set result {}
-    foreach segment [lsort -real -index 1 $segments] {
-        lassign $segment net x1 x2
-        set width [expr {$net in $quiet ? 1 : 0}]
-        set track 0
-        while 1 {
-            set free 1
-            for {set t [expr {max(0, $track - $width)}]} {$t <= $track + $width} {incr t} {
-                if {$t < [llength $ends] && [lindex $ends $t] + 0.35 > $x1} {set free 0}
-            }
-            if {$free} break
-            incr track
-        }
-        for {set t [expr {max(0, $track - $width)}]} {$t <= $track + $width} {incr t} {
-            while {[llength $ends] <= $t} {lappend ends -1e9}
-            lset ends $t $x2
-        }
-        lappend result $net $track
-    }
-    return [list [llength $ends] $result]
-}
-
-proc block {cell rows exports {gap 0.5}} {
-    global pitch wire quiet
-    load $cell
-    set width 0
-    set row_extent {}
-
-    # device positions along each row
-    foreach row $rows {
-        lassign $row kind tap devices
-        set x 1.6
-        set placed {}
-        set height 0
-        foreach device $devices {
-            if {[lindex $device 4] > 1 && [lindex $device 7] in $quiet} {
-                set x [expr {$x + 0.9}]
-            }
-            lappend placed [list $x $device]
-            set x [expr {$x + [device_width $device] + $gap}]
-            set height [expr {max($height, [device_height $device])}]
-        }
-        lappend row_extent [list [expr {$x - $gap + 1.6}] $height $placed]
-        set width [expr {max($width, $x - $gap + 1.6)}]
-    }
-
-    # pins by channel, two channels a row, gate channel first
-    set r 0
-    set nets {}
-    array unset channel_pins
-    foreach row $rows extent $row_extent {
-        lassign $row kind tap devices
-        lassign $extent right height placed
-        foreach item $placed {
-            lassign $item x device
-            lassign $device model name wf l nf
-            set pins [expr {$model eq "rppd" ?
-                [list [list [lindex $device 6] [expr {$x + 0.3 + $wf / 2.0}] 0 down] \
-                      [list [lindex $device 5] [expr {$x + 0.3 + $wf / 2.0}] 0 up]] :
-                [mos_pins $device $x 0]}]
-            foreach pin $pins {
-                lassign $pin net px py dir
-                set c [expr {2 * $r + ($dir eq "up")}]
-                lappend channel_pins($c) [list $net $px]
-                dict lappend nets $net $c
-            }
-        }
-        if {$tap ne ""} {
-            foreach px [list 0.8 [expr {$right - 0.8}]] {
-                lappend channel_pins([expr {2 * $r + 1}]) [list $tap $px]
-                dict lappend nets $tap [expr {2 * $r + 1}]
-            }
-        }
-        incr r
-    }
-    set nchannels [expr {2 * $r}]
-
-    # jumpers, one Metal4 column a net
-    array unset jumper
-    set used {}
-    foreach net [dict keys $nets] {
-        set channels [lsort -integer -unique [dict get $nets $net]]
-        set lo [lindex $channels 0]
-        set hi [lindex $channels end]
-        set fixed ""
-        foreach export $exports {
-            lassign $export enet side ex
-            if {$enet ne $net} continue
-            if {$side eq "top"} {set hi $nchannels}
-            if {$side eq "bottom"} {set lo -1}
-            if {$side in {top bottom} && $ex ne ""} {set fixed $ex}
-        }
-        if {$lo == $hi} continue
-        set xs {}
-        foreach c $channels {
-            foreach pin $channel_pins($c) {
-                if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
-            }
-        }
-        set centre [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        if {$fixed ne ""} {set centre $fixed}
-        set k0 [expr {round($centre / $pitch)}]
-        for {set step 0} {$step < 1000} {incr step} {
-            set k [expr {$k0 + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
-            if {$fixed ne "" && $step > 0} {error "jumper column for $net is taken"}
-            if {$k < 2 || $k * $pitch > $width - 1.2} continue
-            set free 1
-            set side [expr {$net in $quiet}]
-            foreach u $used {
-                lassign $u uk ulo uhi
-                if {abs($uk - $k) <= $side && $ulo <= $hi && $lo <= $uhi} {set free 0; break}
-            }
-            if {$free} break
-        }
-        if {!$free} {error "no jumper column for $net"}
-        lappend used [list $k $lo $hi]
-        if {$net in $quiet} {lappend used [list [expr {$k - 1}] $lo $hi] [list [expr {$k + 1}] $lo $hi]}
-        set jumper($net) [list [expr {$k * $pitch}] $lo $hi]
-        foreach c $channels {
-            lappend channel_pins($c) [list $net [expr {$k * $pitch}]]
-        }
-    }
-
-    # tracks, left edge first
-    array unset track
-    set tracks {}
-    for {set c 0} {$c < $nchannels} {incr c} {
-        set segments {}
-        set spans [dict create]
-        if {[info exists channel_pins($c)]} {
-            foreach pin $channel_pins($c) {
-                lassign $pin net px
-                dict lappend spans $net $px
-            }
-        }
-        foreach net [dict keys $spans] {
-            set xs [dict get $spans $net]
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-            foreach export $exports {
-                lassign $export enet side
-                if {$enet ne $net} continue
-                if {$side eq "left" && $c == [lindex [lsort -integer [dict get $nets $net]] 0]} {
-                    set x1 0
-                }
-                if {$side eq "right" && $c == [lindex [lsort -integer [dict get $nets $net]] 0]} {
-                    set x2 $width
-                }
-            }
-            lappend segments [list $net $x1 $x2]
-            set span($c,$net) [list $x1 $x2]
-        }
-        lassign [left_edge $segments] count assignment
-        lappend tracks $count
-        foreach {net t} $assignment {set track($c,$net) $t}
-    }
-
-    # vertical positions
-    # Each tap lies above its row's source and drain channel, which keeps
-    # those stubs short.
-    set y 0.5
-    set ybases {}
-    set channel_y {}
-    set taps {}
-    set r 0
-    foreach row $rows extent $row_extent {
-        lassign $row kind tap
-        lassign $extent right height
-        set count [lindex $tracks [expr {2 * $r}]]
-        lappend channel_y [expr {$y + 0.3}]
-        set y [expr {$y + 0.3 + $count * $pitch + 0.9}]
-        lappend ybases $y
-        set y [expr {$y + $height + 0.5}]
-        set count [lindex $tracks [expr {2 * $r + 1}]]
-        lappend channel_y [expr {$y + 0.3}]
-        set y [expr {$y + 0.3 + $count * $pitch + 0.3}]
-        lappend taps [expr {$y + 0.3}]
-        if {$tap ne ""} {set y [expr {$y + 1.0}]}
-        incr r
-    }
-    set height [expr {$y + 0.5}]
-
-    # devices, wells and taps
-    set r 0
-    foreach row $rows extent $row_extent {
-        lassign $row kind tap
-        lassign $extent right rheight placed
-        set ybase [lindex $ybases $r]
-        set c [expr {2 * $r + 1}]
-        foreach item $placed {
-            lassign $item x device
-            foreach pin [draw_device $device $x $ybase] {
-                lassign $pin net px py dir
-                set cc [expr {2 * $r + ($dir eq "up")}]
-                set ty [expr {[lindex $channel_y $cc] + $track($cc,$net) * $pitch + 0.15}]
-                vwire m2 $px $py $ty 0.2
-                via 1 $px $py
-                via 2 $px $ty
-            }
-        }
-        if {$tap ne ""} {
-            set ty [lindex $taps $r]
-            set diff [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
-            set cont [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
-            rect $diff 0.4 [expr {$ty - 0.18}] [expr {$right - 0.4}] [expr {$ty + 0.18}]
-            rect $cont 0.5 [expr {$ty - 0.08}] [expr {$right - 0.5}] [expr {$ty + 0.08}]
-            rect m1 0.45 [expr {$ty - 0.15}] [expr {$right - 0.45}] [expr {$ty + 0.15}]
-            foreach px [list 0.8 [expr {$right - 0.8}]] {
-                set tty [expr {[lindex $channel_y $c] + $track($c,$tap) * $pitch + 0.15}]
-                vwire m2 $px $ty $tty 0.2
-                via 1 $px $ty
-                via 2 $px $tty
-            }
-            if {$kind eq "p"} {
-                rect nwell 0 [expr {$ybase - 0.6}] $right [expr {$ty + 0.5}]
-            }
-        } elseif {$kind eq "p"} {
-            rect nwell 0 [expr {$ybase - 0.6}] $right [expr {$ybase + $rheight + 0.5}]
-        }
-        incr r
-    }
-
-    # tracks
-    for {set c 0} {$c < $nchannels} {incr c} {
-        foreach key [array names span $c,*] {
-            set net [lindex [split $key ,] 1]
-            lassign $span($key) x1 x2
-            set ty [expr {[lindex $channel_y $c] + $track($c,$net) * $pitch + 0.15}]
-            hwire m3 $x1 $x2 $ty $wire
-        }
-    }
-
-    # jumpers
-    set result [dict create width $width height $height]
-    foreach net [array names jumper] {
-        lassign $jumper($net) jx lo hi
-        set ys {}
-        foreach c [lsort -integer -unique [dict get $nets $net]] {
-            set ty [expr {[lindex $channel_y $c] + $track($c,$net) * $pitch + 0.15}]
-            via 3 $jx $ty
-            lappend ys $ty
-        }
-        set y1 [expr {$lo < 0 ? 0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
-        set y2 [expr {$hi >= $nchannels ? $height : [tcl::mathfunc::max {*}$ys] + 0.15}]
-        vwire m4 $jx $y1 $y2
-        if {$lo < 0} {dict lappend result bottom $net $jx}
-        if {$hi >= $nchannels} {dict lappend result top $net $jx}
-    }
-    foreach export $exports {
-        lassign $export net side
-        if {$side ni {left right}} continue
-        set c [lindex [lsort -integer [dict get $nets $net]] 0]
-        set ty [expr {[lindex $channel_y $c] + $track($c,$net) * $pitch + 0.15}]
-        dict lappend result $side $net $ty
-    }
-    return $result
-}
-
-# CAPACITORS
-# A cap_cmim is placed by the lower left corner of its Metal5 plate, which
-# is the bottom plate and overhangs the MIM by 0.6 um.
-proc mim {name x y side} {
-    place cap_cmim $name $x $y [list w $side l $side wmax 75 lmax 75]
-    set plate [expr {$side + 1.2}]
-    return [list $x $y [expr {$x + $plate}] [expr {$y + $plate}]]
-}
-
-# Metal5 tab off the bottom plate, with a stack down to Metal3 at its end
-proc bottom_tab {x y xend} {
-    hwire m5 $x $xend $y 1.0
-    stack 3 5 [expr {$xend + ($xend > $x ? -0.5 : 0.5)}] $y
-}
-
-# TopMetal1 strap off the top plate to a TopVia1 and a stack down to Metal3
-proc top_strap {x y xend} {
-    set xv [expr {$xend + ($xend > $x ? -0.82 : 0.82)}]
-    hwire m6 $x $xend $y 1.64
-    via 5 $xv $y
-    stack 3 5 $xv $y
-}
-
 
 # OP-AMP 1
-proc opamp {{inp INP}} {
+# Rows from the bottom: bias and zero resistors, NMOS (M6 halves about the M3/M4 mirror,
+# then M8 and MNC), the PMOS bias bank in two rows and the input pair. Drains tap Metal2
+# tracks over their row and Metal3 risers join the rows.
+proc start {name} {
+    global cell
+    set cell $name
+    load $name
+}
+
+proc opamp {} {
     global size
-    set pw [expr {$size(pair_w) / $size(pair_units) / 2.0}]
-    set pair [list sg13_lv_pmos - $pw $size(pair_l) 2]
-    set m1 [concat $pair D1 INN TAIL]
-    set m2 [concat $pair X $inp TAIL]
-    set pdummy [concat $pair VDD VDD VDD]
-    set half {}
-    for {set i 0} {$i < $size(pair_units) / 2} {incr i} {
-        lappend half [expr {$i % 2 ? $m2 : $m1}] [expr {$i % 2 ? $m1 : $m2}]
-    }
-    set pair_upper [lreverse $half]
+    start cdc_opamp1
+    set x0 2.5
+    set en 4.5
+    set eb 12.3
+    set ea 18.2
+    set ep 24.0
 
-    # Bias mirror bank: two rows, the upper one the lower reversed, so that
-    # every device is point-symmetric about the centre. MB and MBC sit in the
-    # middle and MT is spread along the row.
-    set unit [list sg13_lv_pmos - $size(pbias_unit) $size(pbias_l) 1]
-    set positions [expr {($size(mb_units) + $size(mt_units) + $size(m7_units) + $size(mbc_units)) / 2}]
-    set slots [lrepeat $positions [concat $unit OUT IBP VDD]]
-    set middle [expr {$positions / 2}]
-    set taken {}
-    for {set j 0} {$j < $size(mb_units) / 2} {incr j} {
-        lset slots [expr {$middle - 1 - $j}] [concat $unit IBP IBP VDD]
-        lappend taken [expr {$middle - 1 - $j}]
-    }
-    for {set j 0} {$j < $size(mbc_units) / 2} {incr j} {
-        lset slots [expr {$middle + $j}] [concat $unit VCAS IBP VDD]
-        lappend taken [expr {$middle + $j}]
-    }
-    set count [expr {$size(mt_units) / 2}]
-    for {set j 0} {$j < $count} {incr j} {
-        set k [expr {int(($j + 0.5) * $positions / $count)}]
-        while {$k in $taken} {incr k}
-        lset slots $k [concat $unit TAIL IBP VDD]
-        lappend taken $k
-    }
-    set bank_lower $slots
-    set bank_upper [lreverse $slots]
-    set bdummy [concat $unit VDD VDD VDD]
-
-    set mw [expr {double($size(mirror_w)) / $size(mirror_units)}]
-    set m3 [list sg13_lv_nmos - $mw $size(mirror_l) 1 D1 D1 VSS]
-    set m4 [list sg13_lv_nmos - $mw $size(mirror_l) 1 X D1 VSS]
-    set m6 [list sg13_lv_nmos - [expr {$size(m6_w) / $size(m6_units) / 2.0}] $size(m6_l) 2 C X VSS]
-    set ndummy [list sg13_lv_nmos - $mw $size(mirror_l) 1 VSS VSS VSS]
-    set mirror {}
-    for {set i 0} {$i < $size(mirror_units) / 2} {incr i} {
-        lappend mirror $m3 $m4
-    }
-    set mirror [concat $mirror [lreverse $mirror]]
-    set m6_half [lrepeat [expr {$size(m6_units) / 2}] $m6]
-
-    set m8 [list sg13_lv_nmos - [expr {$size(m8_w) / $size(m8_units) / 2.0}] $size(m8_l) 2 OUT VCAS C]
-    set mnc [list sg13_lv_nmos - $size(mnc_w) $size(mnc_l) 1 VD VD VSS]
-
-    set segments [expr {int(ceil($size(rc_l) / 10.0))}]
-    set seg_l [expr {double($size(rc_l)) / $segments}]
-    set resistors {}
-    set lower VD
-    for {set i 1} {$i <= $segments} {incr i} {
-        set upper [expr {$i == $segments ? "VCAS" : "RC$i"}]
-        if {$i % 2} {
-            lappend resistors [list rppd - $size(res_w) $seg_l 1 $upper $lower]
-        } else {
-            lappend resistors [list rppd - $size(res_w) $seg_l 1 $lower $upper]
+    # NMOS row, sources up to the substrate tie
+    set at [dict create D1 [expr {$en + 0.6}] OUT [expr {$en + 0.6}] VD [expr {$en + 0.6}] \
+        X [expr {$en + 1.5}] C [expr {$en + 3.0}]]
+    set x $x0
+    foreach {w l nets name} {
+        5 1 {VSS C VSS C VSS C VSS} m6a
+        2.5 1 {D1 VSS X VSS D1} mirror
+        5 1 {VSS C VSS C VSS C VSS} m6b
+        5 0.5 {C OUT C OUT C OUT C OUT C} m8
+        1.6 0.5 {VD VSS} mnc
+    } {
+        lassign [fingers sg13_lv_nmos $w $l $nets $x $en 1 $at] xg($name) yg
+        gate_stack $xg($name) $yg
+        foreach net $nets {
+            if {$net eq "VSS"} {vwire m1 $x [expr {$en + $w - 0.3}] [expr {$en + 5.8}] 0.26}
+            set x [expr {$x + $l + 0.38}]
         }
-        set lower $upper
+        set x [expr {$x - $l - 0.38 + 1.2}]
     }
-    lappend resistors [list rppd - $size(res_w) $size(rz_l) 1 Z X]
-    set cells {}
-    foreach l [lsort -unique [list $seg_l $size(rz_l)]] {
-        lappend cells [rppd_name $size(res_w) $l] rppd [list w '$size(res_w)u' l '${l}u' b 0]
+    tie p [expr {$x0 - 0.6}] [expr {$x - 0.7}] [expr {$en + 5.8}]
+    stack 1 3 [expr {$x0 - 0.3}] [expr {$en + 5.8}]
+    pin VSS m3 [expr {$x0 - 0.3}] [expr {$en + 5.8}] 0.4 0.4
+
+    # resistors: RC in two halves from VCAS at M8's gate to VD at MNC's, RZ from X at M6b's
+    set xl [expr {$xg(m8) - 25.56}]
+    resistor 25 $xl 2.5
+    set xr [expr {$xg(mnc) - 25.56}]
+    resistor 25 $xr 1.0
+    rect m1 [expr {$xl - 0.13}] 1.0 [expr {$xl + 0.13}] 2.5
+    hwire m1 $xl $xr 1.0 0.26
+    set xz [resistor 8 $xg(m6b) -0.5]
+    foreach {x y} [list $xg(m8) 2.5 $xg(mnc) 1.0 $xg(m6b) -0.5 $xz -0.5] {stack 1 2 $x $y}
+
+    # PMOS bias bank: MB and MBC in the middle, MT spread, M7 elsewhere. The dummies at
+    # the ends have their gates above, where the source strips join them to VDD.
+    foreach e [list $eb $ea] middle {VCAS IBP} tail {{3 12} {2 11}} {
+        set nets {}
+        for {set k 0} {$k < 15} {incr k} {
+            lappend nets VDD [expr {$k == 7 ? $middle : ($k in $tail ? "TAIL" : "OUT")}]
+        }
+        lappend nets VDD
+        set at [dict create OUT [expr {$e + 0.7}] TAIL [expr {$e + 1.6}] $middle [expr {$e + 2.5}]]
+        lassign [fingers sg13_lv_pmos 4 1 $nets [expr {$x0 + 1.38}] $e 1 $at] xb yb
+        fingers sg13_lv_pmos 4 1 {VDD VDD} $x0 [expr {$e + 4}] -1 {}
+        fingers sg13_lv_pmos 4 1 {VDD VDD} [expr {$x0 + 31 * 1.38}] [expr {$e + 4}] -1 {}
+        for {set i 0} {$i <= 32} {incr i} {
+            if {$i < 2 || $i > 30 || $i % 2} {vwire m1 [expr {$x0 + $i * 1.38}] [expr {$e + 3.7}] [expr {$e + 4.8}] 0.26}
+        }
+        tie n [expr {$x0 - 0.6}] [expr {$x0 + 44.76}] [expr {$e + 4.8}]
+        stack 1 3 [expr {$x0 - 0.3}] [expr {$e + 4.8}]
     }
-    pcell_library resistors.gds $cells
+    vwire m3 [expr {$x0 - 0.3}] [expr {$eb + 4.6}] [expr {$ea + 5.0}]
+    pin VDD m3 [expr {$x0 - 0.3}] [expr {$ea + 4.8}] 0.4 0.4
+    rect nwell [expr {$x0 - 1.1}] [expr {$eb - 0.8}] [expr {$x0 + 45.3}] [expr {$ep + 5.8}]
 
-    set rows [list \
-        [list r VSS $resistors] \
-        [list n VSS [concat [lrepeat $size(m8_units) $m8] [list $mnc]]] \
-        [list n VSS [concat [list $ndummy] $m6_half $mirror $m6_half [list $ndummy]]] \
-        [list p VDD [concat [list $bdummy] $bank_lower [list $bdummy]]] \
-        [list p VDD [concat [list $bdummy] $bank_upper [list $bdummy]]] \
-        [list p VDD [concat [list $pdummy] $half [list $pdummy]]] \
-        [list p VDD [concat [list $pdummy] $pair_upper [list $pdummy]]]]
-    set exports {{INN top} {OUT top} {OUT right} {Z right} {IBP right} {VDD right} {VSS right}}
-    if {$inp ne "VSS"} {lappend exports [list $inp top]}
-    set amp [block cdc_opamp1 [name_devices $rows amp] $exports]
-    dict set amp core [dict get $amp width]
+    # input pair, ABBABAAB between dummies; A (M1, gate INN) has its gates above
+    set at [dict create TAIL [expr {$ep + 1.0}] D1 [expr {$ep + 2.5}] X [expr {$ep + 4.0}]]
+    set p 2.38
+    foreach device {A B B A B A A B} u {0 1 2 3 4 5 6 7} {
+        set x [expr {$x0 + (1 + 2 * $u) * $p}]
+        if {$device eq "A"} {
+            fingers sg13_lv_pmos 5 2 {TAIL D1 TAIL} $x [expr {$ep + 5}] -1 $at
+        } else {
+            fingers sg13_lv_pmos 5 2 {TAIL X TAIL} $x $ep 1 $at
+        }
+    }
+    hwire m1 [expr {$x0 + $p}] [expr {$x0 + 15 * $p}] [expr {$ep + 5.22}] 0.16
+    hwire m1 [expr {$x0 + 3 * $p}] [expr {$x0 + 17 * $p}] [expr {$ep - 0.22}] 0.16
+    fingers sg13_lv_pmos 5 2 {TAIL TAIL} $x0 $ep 1 $at
+    vwire m1 $x0 [expr {$ep - 0.3}] [expr {$ep + 0.5}] 0.26
+    fingers sg13_lv_pmos 5 2 {TAIL TAIL} [expr {$x0 + 17 * $p}] [expr {$ep + 5}] -1 $at
+    vwire m1 [expr {$x0 + 18 * $p}] [expr {$ep + 4.5}] [expr {$ep + 5.3}] 0.26
+    set top [expr {$ep + 6.5}]
+    set xn [expr {$x0 + 8.5 * $p}]
+    gate_stack $xn [expr {$ep + 5.35}]
+    vwire m3 $xn [expr {$ep + 5.0}] $top
+    pin INN m3 $xn [expr {$top - 0.3}] 0.3 0.6
+    set xp [expr {$x0 + 3.5 * $p}]
+    gate_stack $xp [expr {$ep - 0.35}]
+    pin INP m3 $xp [expr {$ep - 0.35}] 0.4 0.4
 
-    # Miller capacitor, top plate on Z
-    set right [dict get $amp width]
-    set yout [dict get [dict get $amp right] OUT]
-    set yz [dict get [dict get $amp right] Z]
+    # risers
+    riser X $xg(m6a) [list [expr {$en + 1.5}]] $yg
+    riser D1 $xg(mirror) [list [expr {$en + 0.6}] [expr {$ep + 2.5}]] $yg
+    riser X $xg(m6b) [list -0.5 [expr {$en + 1.5}] [expr {$ep + 4.0}]]
+    riser VCAS $xg(m8) [list 2.5 [expr {$eb + 2.5}]]
+    riser VD $xg(mnc) [list 1.0 [expr {$en + 0.6}]]
+    riser TAIL [expr {$x0 + 23.5}] [list [expr {$eb + 1.6}] [expr {$ea + 1.6}] [expr {$ep + 1.0}]]
+    set xo [expr {$x0 + 26.0}]
+    riser OUT $xo [list [expr {$en + 0.6}] [expr {$eb + 0.7}] [expr {$ea + 0.7}]] "" $top
+    pin OUT m3 $xo [expr {$top - 0.3}] 0.3 0.6
+    set xi [expr {$xb + 1.38}]
+    foreach e [list $eb $ea] {gate_stack $xi [expr {$e - 0.35}]}
+    riser IBP $xi [list [expr {$ea + 2.5}]] [expr {$eb - 0.35}]
+    pin IBP m3 $xi [expr {$eb + 0.3}] 0.3 0.6
+
+    # Miller capacitor: bottom plate OUT by a Metal5 tab to the bank's OUT track, top plate Z
+    # by a TopMetal1 tab below the plate to RZ
     set plate [expr {$size(cc_side) + 1.2}]
-    set x0 [expr {$right + 4.0}]
-    set y0 [expr {($yout + $yz - $plate) / 2.0}]
-    mim amp_cc $x0 $y0 $size(cc_side)
-    bottom_tab [expr {$x0 + 0.3}] $yout [expr {$x0 - 1.5}]
-    hwire m3 [expr {$right - 0.3}] [expr {$x0 - 1.0}] $yout
-    top_strap [expr {$x0 + 1.8}] $yz [expr {$x0 - 3.0}]
-    hwire m3 [expr {$right - 0.3}] [expr {$x0 - 2.18}] $yz
-    dict set amp width [expr {$x0 + $plate}]
-    return $amp
+    set xc [expr {$x0 + 47.0 + $plate / 2.0}]
+    set yc [expr {$ea + 0.7 - 3.0}]
+    place [kit_cell cap_cmim [list w $size(cc_side) l $size(cc_side) wmax 75 lmax 75]] $xc $yc
+    set xt [expr {$x0 + 46.2}]
+    hwire m5 $xt [expr {$xc - $plate / 2.0 + 1.0}] [expr {$ea + 0.7}] 1.0
+    stack 2 5 $xt [expr {$ea + 0.7}]
+    track OUT [expr {$ea + 0.7}] $xt
+    set yz [expr {$yc - $plate / 2.0 - 1.4}]
+    vwire m6 $xc $yz [expr {$yc - $plate / 2.0 + 2.0}] 1.64
+    via 5 $xc $yz
+    stack 2 5 $xc $yz
+    vwire m2 $xc -0.5 $yz
+    hwire m2 $xz $xc -0.5
+    lines
 }
 
-proc name_devices {rows prefix} {
-    set k 0
-    set result {}
-    foreach row $rows {
-        lassign $row kind tap devices
-        set named {}
-        foreach device $devices {
-            lset device 1 ${prefix}_[incr k]
-            lappend named $device
-        }
-        lappend result [list $kind $tap $named]
-    }
-    return $result
+
+# TRIM ARRAYS
+# Each array is a row of logic slices, a band of Metal3 lines for the bottom plates above it,
+# and the capacitors above the band. The slices have their PMOS (gates below) over their
+# NMOS (gates above) with a gate channel between, and a source and drain channel on the
+# far side of each row. Heights of the channels from the substrate tie at y:
+proc logic_tracks {y} {
+    set en [expr {$y + 4.0}]
+    set ep [expr {$en + 4.3}]
+    return [dict create ptap $y en $en ep $ep ntap [expr {$ep + 5.0}] \
+        b3 [expr {$y + 0.7}] b2 [expr {$y + 1.3}] b1 [expr {$y + 1.9}] b0 [expr {$y + 2.5}] \
+        g0 [expr {$en + 0.9}] g1 [expr {$en + 1.5}] g2 [expr {$en + 2.1}] g3 [expr {$en + 2.7}] g4 [expr {$en + 3.3}] \
+        a0 [expr {$ep + 2.5}] a1 [expr {$ep + 3.1}] a2 [expr {$ep + 3.7}] a3 [expr {$ep + 4.3}]]
 }
 
-# INTEGRATING AND START CAPACITORS
-# One row, Cint1 and Cs1 plates alternating about the middle. Below the row
-# the Cint1 bottom plates join the V1 bus (Metal5) and their top plates the
-# SUM bus (TopMetal1); above it the Cs1 plates join CS1B and CS1T likewise.
-proc cint_row {x0 y0} {
-    global size
-    set count [expr {$size(cint_plates) + $size(cs_plates)}]
-    set first [expr {$size(cint_plates) >= $size(cs_plates) ? "cint" : "cs"}]
-    set second [expr {$first eq "cint" ? "cs" : "cint"}]
-    set pint [expr {$size(cint_side) + 1.2}]
-    set ps [expr {$size(cs_side) + 1.2}]
-    set big [expr {max($pint, $ps)}]
-    set yc [expr {$y0 + 5.5 + $big / 2.0}]
-    set x [expr {$x0 + 6.0}]
-    for {set k 0} {$k < $count} {} {
-        set kind [expr {$k % 2 ? $second : $first}]
-        set plate [expr {$kind eq "cint" ? $pint : $ps}]
-        set side $size(${kind}_side)
-        set yb [expr {$yc - $plate / 2.0}]
-        mim ${kind}_[incr k] $x $yb $side
-        set xm [expr {$x + $plate / 2.0}]
-        if {$kind eq "cint"} {
-            rect m5 [expr {$xm - 8}] [expr {$y0 + 3}] [expr {$xm + 8}] [expr {$yb + 1}]
-            rect m6 [expr {$xm - 8}] $y0 [expr {$xm + 8}] [expr {$yb + 5}]
+# A device at column c of a slice: each strip is {net track}, where the track tie runs the
+# strip to the body tie, and the gate is {net track}.
+proc logic_device {kind w l xs c strips gate t} {
+    set x [expr {$xs + 1.5 * $c}]
+    set dir [expr {$kind eq "p" ? 1 : -1}]
+    set edge [dict get $t [expr {$kind eq "p" ? "ep" : "en"}]]
+    set nets {}
+    foreach strip $strips {lappend nets [lindex $strip 0]}
+    fingers sg13_lv_${kind}mos $w $l $nets $x $edge $dir {}
+    set i 0
+    foreach strip $strips {
+        lassign $strip net name
+        set xs [expr {$x + $i * ($l + 0.38)}]
+        set y [expr {$edge + $dir * $w / 2.0}]
+        if {$name eq "tie"} {
+            vwire m1 $xs $y [dict get $t [expr {$kind eq "p" ? "ntap" : "ptap"}]] 0.26
         } else {
-            rect m5 [expr {$xm - 8}] [expr {$yb + $plate - 1}] [expr {$xm + 8}] [expr {$yc + $big / 2.0 + 3}]
-            rect m6 [expr {$xm - 8}] [expr {$yb + $plate - 5}] [expr {$xm + 8}] [expr {$yc + $big / 2.0 + 7}]
+            tap $net $xs $y [dict get $t $name]
         }
-        set x [expr {$x + $plate + 3.0}]
+        incr i
     }
-    set x1 [expr {$x - 3.0}]
-    set ytop [expr {$yc + $big / 2.0}]
-
-    # buses
-    rect m6 [expr {$x0 + 4}] $y0 $x1 [expr {$y0 + 2}]
-    rect m5 [expr {$x0 + 4}] [expr {$y0 + 2.5}] $x1 [expr {$y0 + 4.5}]
-    rect m5 [expr {$x0 + 2}] [expr {$ytop + 1}] $x1 [expr {$ytop + 3}]
-    rect m6 $x0 [expr {$ytop + 5}] $x1 [expr {$ytop + 7}]
-
-    # CS1B and CS1T down the left end
-    rect m5 [expr {$x0 + 2}] [expr {$y0 - 8}] [expr {$x0 + 3}] [expr {$ytop + 3}]
-    rect m6 $x0 [expr {$y0 - 12}] [expr {$x0 + 1.64}] [expr {$ytop + 7}]
-    return [dict create sum [expr {$y0 + 1}] v1 [expr {$y0 + 3.5}] \
-        cs1b [list [expr {$x0 + 2.5}] [expr {$y0 - 8}]] \
-        cs1t [list [expr {$x0 + 0.82}] [expr {$y0 - 12}]] \
-        right $x1 top [expr {$ytop + 7}]]
+    lassign $gate net name
+    tap $net [expr {$x + ($l + 0.38) / 2.0}] [expr {$edge - $dir * 0.22}] [dict get $t $name]
 }
 
-# UNIT ARRAYS
-# Unit 0 sits in the centre and every other group in point-symmetric pairs,
-# handed out along the scan so that group k takes every 2^k-th pair. A ring
-# of dummies, both plates on VSS, surrounds the units. The units' top plates
-# are one TopMetal1 sheet inside the ring; each bottom plate drops through a
-# Metal5 tab to its group's Metal4 line under the column.
-proc ruler {i} {
+# Switch of one bottom plate: D is driven to VREF when UP is low and to VSS when DN is
+# high, UP = NAND(A, code) and DN = NAND(B, code).
+proc bit_slice {xs t d code a b ps ns {pin bottom}} {
+    set up ${d}_UP
+    set dn ${d}_DN
+    logic_device p {*}$ps $xs 0 [list [list $d a3] {VREF a0}] [list $up g4] $t
+    logic_device p 0.6 0.13 $xs 1 [list [list $up a1] {VDD tie}] [list $a g3] $t
+    logic_device p 0.6 0.13 $xs 2 [list [list $up a1] {VDD tie}] [list $code g2] $t
+    logic_device p 0.6 0.13 $xs 3 [list [list $dn a2] {VDD tie}] [list $code g2] $t
+    logic_device p 0.6 0.13 $xs 4 [list [list $dn a2] {VDD tie}] [list $b g1] $t
+    logic_device n {*}$ns $xs 0 [list [list $d b3] {VSS tie}] [list $dn g0] $t
+    logic_device n 0.5 0.13 $xs 1 [list [list $up b0] [list ${d}_NA b1]] [list $a g3] $t
+    logic_device n 0.5 0.13 $xs 2 [list [list ${d}_NA b1] {VSS tie}] [list $code g2] $t
+    logic_device n 0.5 0.13 $xs 3 [list {VSS tie} [list ${d}_NB b1]] [list $code g2] $t
+    logic_device n 0.5 0.13 $xs 4 [list [list ${d}_NB b1] [list $dn b2]] [list $b g1] $t
+    riser $up [expr {$xs + 0.95}] [dict values [dict filter $t key b0 g4 a1]]
+    riser $dn [expr {$xs + 2.25}] [dict values [dict filter $t key b2 g0 a2]]
+    bottom_plate $d [expr {$xs - 0.5}] $t
+    if {$pin eq "bottom"} {
+        set x [expr {$xs + 3.9}]
+        riser $code $x [list [dict get $t g2]] [expr {[dict get $t b3] - 1.5}]
+        pin $code m3 $x [expr {[dict get $t b3] - 1.3}] 0.3 0.4
+    } else {
+        set x [expr {$xs + 3.51}]
+        riser $code $x [list [dict get $t g2]] "" [dict get $t ntap]
+        stack 1 3 $x [dict get $t ntap]
+    }
+}
+
+# Output of a slice: riser from its NMOS to its PMOS, and on in Metal2 to its band line
+proc bottom_plate {d x t} {
+    riser $d $x [dict values [dict filter $t key b3 a3]]
+    set y [dict get $t band $d]
+    vwire m2 $x [dict get $t a3] $y
+    via 2 $x $y
+    track $d $y $x m3
+}
+
+# Inverted phase of the reference DAC: N = NOT((BIT AND first) OR (BIT_N AND second)),
+# and its inverse OUT
+proc phase_slice {xs t n first second out} {
+    set m ${n}_M
+    set first [list $first [dict get {P1D g3 P2D g1} $first]]
+    set second [list $second [dict get {P1D g3 P2D g1} $second]]
+    logic_device p 1 0.13 $xs 0 [list {VDD tie} [list $m a0]] {BIT g4} $t
+    logic_device p 1 0.13 $xs 1 [list {VDD tie} [list $m a0]] $first $t
+    logic_device p 1 0.13 $xs 2 [list [list $m a0] [list $n a1]] {BIT_N g2} $t
+    logic_device p 1 0.13 $xs 3 [list [list $m a0] [list $n a1]] $second $t
+    logic_device p 1 0.13 $xs 4 [list {VDD tie} [list $out a2]] [list $n g0] $t
+    logic_device n 0.5 0.13 $xs 0 [list [list $n b0] [list ${n}_1 b1]] {BIT g4} $t
+    logic_device n 0.5 0.13 $xs 1 [list [list ${n}_1 b1] {VSS tie}] $first $t
+    logic_device n 0.5 0.13 $xs 2 [list [list $n b0] [list ${n}_2 b1]] {BIT_N g2} $t
+    logic_device n 0.5 0.13 $xs 3 [list [list ${n}_2 b1] {VSS tie}] $second $t
+    logic_device n 0.5 0.13 $xs 4 [list [list $out b2] {VSS tie}] [list $n g0] $t
+}
+
+# Unit array: group 0 takes the centre and every other group point-symmetric pairs, group k
+# on every 2^k-th pair along the scan. A ring of dummies with both plates on VSS surrounds
+# the units, whose top plates are one TopMetal1 sheet inside the ring. Each bottom plate
+# drops through a Metal5 tab to its group's Metal4 line under the column, which runs down
+# to the group's band line. Returns the sheet.
+proc trailing_zeros {i} {
     set k 0
     while {$i % 2 == 0} {set i [expr {$i / 2}]; incr k}
     return $k
 }
 
-proc unit_array {prefix x0 y0 side cols rows groups} {
+proc unit_array {x0 y0 side cols rows nets band} {
     set plate [expr {$side + 1.2}]
     set pitch [expr {$plate + 1.0}]
-    set ng [llength $groups]
+    set ng [llength $nets]
     set centre [expr {($cols * $rows - 1) / 2}]
-    set slot(0) 0
-    for {set i 0} {$i < $centre} {incr i} {
-        set g [expr {$ng - [ruler [expr {$i + 1}]] - 1}]
-        set slot([expr {$centre - 1 - $i}]) $g
-        set slot([expr {$centre + 1 + $i}]) $g
-    }
     set slot($centre) 0
-    set lines {}
+    for {set i 0} {$i < $centre} {incr i} {
+        set slot([expr {$centre - 1 - $i}]) [expr {$ng - [trailing_zeros [expr {$i + 1}]] - 1}]
+        set slot([expr {$centre + 1 + $i}]) $slot([expr {$centre - 1 - $i}])
+    }
+    set cell [kit_cell cap_cmim [list w $side l $side wmax 75 lmax 75]]
     for {set c -1} {$c <= $cols} {incr c} {
         for {set r -1} {$r <= $rows} {incr r} {
             set x [expr {$x0 + ($c + 1) * $pitch}]
             set y [expr {$y0 + ($r + 1) * $pitch}]
-            set inside [expr {$c >= 0 && $c < $cols && $r >= 0 && $r < $rows}]
-            mim ${prefix}_[expr {$c + 1}]_[expr {$r + 1}] $x $y $side
-            if {!$inside} {
-                # ring: bridges to the next dummy on the ring
-                set xm [expr {$x + $plate / 2.0}]
-                set ym [expr {$y + $plate / 2.0}]
-                if {($r == -1 || $r == $rows) && $c < $cols} {
-                    rect m5 $xm [expr {$ym - 1}] [expr {$xm + $pitch}] [expr {$ym + 1}]
-                    rect m6 $xm [expr {$ym - 1}] [expr {$xm + $pitch}] [expr {$ym + 1}]
+            place $cell [expr {$x + $plate / 2.0}] [expr {$y + $plate / 2.0}]
+            set xm [expr {$x + $plate / 2.0}]
+            set ym [expr {$y + $plate / 2.0}]
+            if {$c < 0 || $c == $cols || $r < 0 || $r == $rows} {
+                if {($r < 0 || $r == $rows) && $c < $cols} {
+                    foreach layer {m5 m6} {rect $layer $xm [expr {$ym - 1}] [expr {$xm + $pitch}] [expr {$ym + 1}]}
                 }
-                if {($c == -1 || $c == $cols) && $r < $rows} {
-                    rect m5 [expr {$xm - 1}] $ym [expr {$xm + 1}] [expr {$ym + $pitch}]
-                    rect m6 [expr {$xm - 1}] $ym [expr {$xm + 1}] [expr {$ym + $pitch}]
+                if {($c < 0 || $c == $cols) && $r < $rows} {
+                    foreach layer {m5 m6} {rect $layer [expr {$xm - 1}] $ym [expr {$xm + 1}] [expr {$ym + $pitch}]}
                 }
                 continue
             }
             set g $slot([expr {$r * $cols + $c}])
-            set xl [expr {$x + $plate / 2.0 + ($g - ($ng - 1) / 2.0) * 0.6}]
+            set xl [expr {$xm + ($g - ($ng - 1) / 2.0) * 0.6}]
             rect m5 [expr {$xl - 0.2}] [expr {$y - 0.62}] [expr {$xl + 0.2}] [expr {$y + 0.3}]
             via 4 $xl [expr {$y - 0.42}] 0.4
-            dict lappend lines [lindex $groups $g] [list $xl [expr {$y - 0.42}]]
+            set net [lindex $nets $g]
+            if {![info exists top($xl)]} {
+                set top($xl) [expr {$y - 0.42}]
+                set yb [dict get $band $net]
+                via 3 $xl $yb
+                track $net $yb $xl m3
+            }
+            set top($xl) [expr {max($top($xl), $y - 0.42)}]
+            set line($xl) [dict get $band $net]
         }
     }
-
-    # top plates
-    set inner0 [expr {$x0 + $pitch + 0.8}]
-    set inner1 [expr {$x0 + $cols * $pitch + $plate - 0.8}]
-    set top0 [expr {$y0 + $pitch + 0.8}]
-    set top1 [expr {$y0 + $rows * $pitch + $plate - 0.8}]
-    rect m6 $inner0 $top0 $inner1 $top1
-
-    # one Metal4 line a group and column
-    set result {}
-    foreach group [dict keys $lines] {
-        set columns {}
-        foreach point [dict get $lines $group] {
-            lassign $point xl yv
-            dict lappend columns $xl $yv
-        }
-        foreach xl [dict keys $columns] {
-            set ytop [expr {[tcl::mathfunc::max {*}[dict get $columns $xl]] + 0.2}]
-            dict lappend result $group [list $xl $ytop]
-        }
-    }
-    set width [expr {($cols + 2) * $pitch - 1.0}]
-    set height [expr {($rows + 2) * $pitch - 1.0}]
-    return [dict create lines $result width $width height $height \
-        top [list $inner0 $top0 $inner1 $top1] ring [list $x0 $y0]]
+    foreach xl [array names top] {vwire m4 $xl [expr {$line($xl) - 0.15}] [expr {$top($xl) + 0.2}]}
+    set x1 [expr {$x0 + $pitch + 0.8}]
+    set y1 [expr {$y0 + $pitch + 0.8}]
+    set x2 [expr {$x0 + $cols * $pitch + $plate - 0.8}]
+    set y2 [expr {$y0 + $rows * $pitch + $plate - 0.8}]
+    rect m6 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
 }
 
-# Fixed part: plates sharing one Metal5 bottom plate, tops joined on TopMetal1
-proc fixed_plates {prefix x0 y0 side cols rows} {
+# Large plates in two rows, abutted so that their bottom plates join, tops joined on
+# TopMetal1, one tab down to the band line of net. Returns the sheet.
+proc plates {x0 y0 side count net band} {
     set plate [expr {$side + 1.2}]
-    for {set c 0} {$c < $cols} {incr c} {
-        for {set r 0} {$r < $rows} {incr r} {
-            mim ${prefix}_[expr {$c + 1}]_[expr {$r + 1}] [expr {$x0 + $c * $plate}] [expr {$y0 + $r * $plate}] $side
-        }
+    set cell [kit_cell cap_cmim [list w $side l $side wmax 75 lmax 75]]
+    set cols [expr {($count + 1) / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        place $cell [expr {$x0 + ($i % $cols + 0.5) * $plate}] [expr {$y0 + ($i / $cols + 0.5) * $plate}]
     }
-    set x1 [expr {$x0 + $cols * $plate}]
-    set y1 [expr {$y0 + $rows * $plate}]
-    rect m6 [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x1 - 0.8}] [expr {$y1 - 0.8}]
-    return [list $x0 $y0 $x1 $y1]
+    set xc [expr {$x0 + $cols * $plate / 2.0}]
+    rect m5 [expr {$xc - 0.3}] [expr {$y0 - 1.3}] [expr {$xc + 0.3}] [expr {$y0 + 0.3}]
+    via 4 $xc [expr {$y0 - 0.9}] 0.4
+    set yb [dict get $band $net]
+    vwire m4 $xc [expr {$yb - 0.15}] [expr {$y0 - 0.7}]
+    via 3 $xc $yb
+    track $net $yb $xc m3
+    set rows [expr {$count > 1 ? 2 : 1}]
+    set sheet [list [expr {$x0 + 0.8}] [expr {$y0 + 0.8}] [expr {$x0 + $cols * $plate - 0.8}] [expr {$y0 + $rows * $plate - 0.8}]]
+    rect m6 {*}$sheet
+    return $sheet
 }
 
-# SWITCHES AND ARRAY LOGIC
-proc sw {kind key d g s} {
-    global switch
-    lassign $switch($key) w l nf
-    set model [expr {$kind eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    return [list $model - [expr {double($w) / $nf}] $l $nf $d $g $s]
-}
-
-proc switches {} {
-    set nrow [list \
-        [sw n sense_n SUM X2 SENSE] [sw n top_n TOP X2 SUM] [sw n top_gnd TOP G VSS] \
-        [sw n cs_sum CS1T K2 SUM] [sw n cs_gnd CS1T K2_N VSS] [sw n cs_dn CS1B S1D_N VSS] \
-        [sw n reset_n V1 R1 RMID] [sw n reset_n SUM R1 RMID] [sw n reset_gnd RMID R1_N VSS]]
-    set prow [list \
-        [sw p sense_p VREF P1_N SENSE] [sw p cs_up CS1B S1D_N VREF] \
-        [sw p reset_p V1 R1_N RMID] [sw p reset_p SUM R1_N RMID]]
-    set exports {{SUM top} {V1 top} {CS1T top} {CS1B top} {TOP bottom}}
-    set nets {VDD VSS}
-    foreach device [concat $nrow $prow] {lappend nets {*}[lrange $device 5 7]}
-    foreach net [concat $::phases SENSE VREF VDD VSS] {
-        if {$net in $nets} {lappend exports [list $net left]}
-    }
-    return [block int1_switches [name_devices [list [list n VSS $nrow] [list p VDD $prow]] sw] $exports]
-}
-
-proc array_logic {} {
+# Array cell: logic row from y 1, band above it, unit array at the left and the large plates
+# at its right, all below the top edge at height, or as low as they go. The top plates reach
+# a TopMetal2 strap (TOP) along the top edge over the ring, and the ring's Metal5 reaches the
+# top edge for the shield above.
+proc trim_array {name unit cols rows bits large {height 0}} {
     global size
-    set prow {}
-    set nrow {}
-    set rows {}
-
-    # reference DAC phase logic
-    foreach side {A B} first {P1D P2D} second {P2D P1D} {
-        set m R${side}M
-        lappend prow [sw p bit_p $m BIT VDD] [sw p bit_p $m $first VDD] \
-            [sw p bit_p ${side}_N BIT_N $m] [sw p bit_p ${side}_N $second $m] \
-            [sw p bit_p $side ${side}_N VDD]
-        lappend nrow [sw n bit_n ${side}_N BIT R${side}1] [sw n bit_n R${side}1 $first VSS] \
-            [sw n bit_n ${side}_N BIT_N R${side}2] [sw n bit_n R${side}2 $second VSS] \
-            [sw n bit_n $side ${side}_N VSS]
+    start $name
+    set t [logic_tracks 1.0]
+    set nets {}
+    for {set k 0} {$k < $bits} {incr k} {lappend nets D$k}
+    set lines $nets
+    foreach section $large {lappend lines [lindex $section 0]}
+    set band {}
+    set y [expr {[dict get $t ntap] + 1.0}]
+    foreach net $lines {
+        dict set band $net $y
+        set y [expr {$y + 0.6}]
     }
 
-    # reference slices, the fixed part last
-    for {set k 0} {$k <= $size(ref_bits)} {incr k} {
-        set code [expr {$k < $size(ref_bits) ? "GAIN$k" : "VDD"}]
-        set up [expr {$k < $size(ref_bits) ? "ref_up" : "ref_fixed_up"}]
-        set dn [expr {$k < $size(ref_bits) ? "ref_dn" : "ref_fixed_dn"}]
-        lappend prow [sw p $up RD$k RUP$k VREF] [sw p gate_p RUP$k A VDD] \
-            [sw p gate_p RUP$k $code VDD] [sw p gate_p RDN$k $code VDD] [sw p gate_p RDN$k B_N VDD]
-        lappend nrow [sw n $dn RD$k RDN$k VSS] [sw n gate_n RUP$k A RNA$k] \
-            [sw n gate_n RNA$k $code VSS] [sw n gate_n RNB$k $code VSS] [sw n gate_n RDN$k B_N RNB$k]
+    # capacitors
+    set y0 [expr {max($y + 1.0, $height - 4.0 - ($rows + 2) * ($unit + 2.2))}]
+    set sheets [list [unit_array 0 $y0 $unit $cols $rows $nets $band]]
+    set x [expr {($cols + 2) * ($unit + 2.2) + 3.0}]
+    set y1 [expr {$y0 + ($rows + 2) * ($unit + 2.2) - 1.0}]
+    foreach section $large {
+        lassign $section net side count
+        set y [expr {max($y0, $y1 - ($count > 1 ? 2 : 1) * ($side + 1.2))}]
+        lappend sheets [plates $x $y $side $count $net $band]
+        set x [expr {$x + ($count + 1) / 2 * ($side + 1.2) + 3.0}]
     }
+    set ytop [expr {$y0 + ($rows + 2) * ($unit + 2.2) + 2.0}]
+    foreach sheet $sheets {
+        lassign $sheet x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        via 6 $xc [expr {$y2 - 1.2}]
+        vwire m7 $xc [expr {$y2 - 2.2}] [expr {$ytop + 2.0}] 2.0
+    }
+    set x1 [lindex $sheets 0 0]
+    set x2 [lindex $sheets end 2]
+    hwire m7 [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$ytop + 1.0}] 2.0
+    pin TOP m7 $x1 [expr {$ytop + 1.0}] 2.0 2.0
+    set xr [expr {$unit / 2.0 + 0.6}]
+    set yr [expr {$ytop - 2.0 - ($unit + 1.2) / 2.0}]
+    rect m5 [expr {$xr - 1.0}] $yr [expr {$xr + 1.0}] [expr {$ytop + 2.0}]
+    rect m6 [expr {$xr - 1.0}] $yr [expr {$xr + 1.0}] [expr {$ytop - 0.2}]
+    via 5 $xr [expr {$ytop - 1.0}]
+    dict set t band $band
+    return [list $t [expr {$ytop + 2.0}]]
+}
 
-    lappend rows [list n VSS $nrow] [list p VDD $prow]
-    set prow {}
-    set nrow {}
-
-    # offset slices, the fixed part first
-    lappend prow [sw p off_fixed_up ODF P1D_N VREF]
-    lappend nrow [sw n off_fixed_dn ODF P2D VSS]
+proc offset_array {} {
+    global size off_large
+    lassign [trim_array cdc_offset_array $size(off_unit) $size(off_cols) $size(off_rows) $size(off_bits) $off_large] t height
+    set xs 1.0
+    logic_device p 2 0.13 $xs 0 {{DF a3} {VREF a0} {DF a3}} {P1D_N g2} $t
+    logic_device n 1 0.5 $xs 0 {{DF b3} {VSS tie}} {P2D g0} $t
+    bottom_plate DF [expr {$xs - 0.5}] $t
+    foreach net {P1D_N P2D} x {1.6 2.3} track {g2 g0} {
+        riser $net [expr {$xs + $x}] [list [dict get $t $track]] [expr {[dict get $t b3] - 1.5}]
+        pin $net m3 [expr {$xs + $x}] [expr {[dict get $t b3] - 1.3}] 0.3 0.4
+    }
+    set xs [expr {$xs + 3.5}]
     for {set k 0} {$k < $size(off_bits)} {incr k} {
-        lappend prow [sw p off_up OD$k OUP$k VREF] [sw p gate_p OUP$k P1D VDD] \
-            [sw p gate_p OUP$k OFFSET$k VDD] [sw p gate_p ODN$k OFFSET$k VDD] [sw p gate_p ODN$k P2D_N VDD]
-        lappend nrow [sw n off_dn OD$k ODN$k VSS] [sw n gate_n OUP$k P1D ONA$k] \
-            [sw n gate_n ONA$k OFFSET$k VSS] [sw n gate_n ONB$k OFFSET$k VSS] [sw n gate_n ODN$k P2D_N ONB$k]
+        bit_slice $xs $t D$k OFFSET$k P1D P2D_N {2 0.13} {0.5 0.5}
+        set xs [expr {$xs + 7.6}]
     }
+    logic_ends -0.3 $xs $t {P1D g3 P2D_N g1 VREF a0}
+    lines
+    return $height
+}
 
-    lappend rows [list n VSS $nrow] [list p VDD $prow]
-
-    # every connection leaves at the bottom
-    set exports {}
-    foreach net {VDD VSS VREF P1D P1D_N P2D P2D_N BIT BIT_N ODF} {lappend exports [list $net bottom]}
-    for {set k 0} {$k < $size(off_bits)} {incr k} {
-        lappend exports [list OFFSET$k bottom] [list OD$k bottom]
+proc ref_array {height} {
+    global size ref_large
+    lassign [trim_array cdc_ref_array $size(ref_unit) $size(ref_cols) $size(ref_rows) $size(ref_bits) $ref_large $height] t
+    set xs 4.0
+    phase_slice $xs $t B_N P2D P1D B
+    riser B_N [expr {$xs + 2.25}] [dict values [dict filter $t key b0 g0 a1 a3]]
+    riser B [expr {$xs + 6.95}] [dict values [dict filter $t key b2 a2]]
+    set xs [expr {$xs + 7.6}]
+    phase_slice $xs $t A_N P1D P2D A
+    riser A_N [expr {$xs + 2.25}] [dict values [dict filter $t key b0 g0 a1]]
+    riser A [expr {$xs + 6.95}] [dict values [dict filter $t key b2 a2 g3]]
+    riser B_N [expr {$xs + 7.9}] [dict values [dict filter $t key a3 g1]]
+    foreach net {BIT P1D BIT_N P2D} track {g4 g3 g2 g1} x {3.0 2.4 1.8 1.2} {
+        riser $net $x [list [dict get $t $track]] [expr {[dict get $t b3] - 1.5}]
+        pin $net m3 $x [expr {[dict get $t b3] - 1.3}] 0.3 0.4
     }
-    for {set k 0} {$k < $size(ref_bits)} {incr k} {
-        lappend exports [list GAIN$k bottom]
-    }
+    set xs [expr {$xs + 9.0}]
     for {set k 0} {$k <= $size(ref_bits)} {incr k} {
-        lappend exports [list RD$k bottom]
+        if {$k < $size(ref_bits)} {
+            bit_slice $xs $t D$k GAIN$k A B_N {0.6 0.13} {0.3 0.13}
+        } else {
+            bit_slice $xs $t D$k VDD A B_N {2 0.13} {0.6 0.5} top
+        }
+        set xs [expr {$xs + 7.6}]
     }
-    return [block int1_logic [name_devices $rows lg] $exports]
+    logic_ends 0.5 $xs $t {VREF a0}
+    lines
+}
+
+# Body ties and n-well along the logic row, supply pins at its left end, and risers that
+# take the named tracks down to pins at the right end
+proc logic_ends {x1 x2 t nets} {
+    set y [dict get $t ptap]
+    tie p [expr {$x1 - 0.5}] [expr {$x2 + 2.0}] $y
+    tie n [expr {$x1 - 0.5}] [expr {$x2 + 2.0}] [dict get $t ntap]
+    rect nwell [expr {$x1 - 1.0}] [expr {[dict get $t ep] - 0.8}] [expr {$x2 + 2.5}] [expr {[dict get $t ntap] + 0.6}]
+    foreach net {VSS VDD} track {ptap ntap} {
+        stack 1 3 $x1 [dict get $t $track]
+        pin $net m3 $x1 [dict get $t $track] 0.4 0.4
+    }
+    set x $x2
+    foreach {net track} $nets {
+        riser $net $x [list [dict get $t $track]] [expr {[dict get $t b3] - 1.5}]
+        pin $net m3 $x [expr {[dict get $t b3] - 1.3}] 0.3 0.4
+        set x [expr {$x + 0.6}]
+    }
+}
+
+
+# SWITCHES
+# NMOS row (gates below) and PMOS row (gates above) about one source and drain channel.
+# Where the rows share an x, the NMOS strip's track lies below the PMOS strip's. SENSE keeps
+# an empty track on either side. Clock gates leave to the left edge.
+proc switches {x0 y0} {
+    set en [expr {$y0 + 5.2}]
+    set ep [expr {$en + 11.0}]
+    set m {}
+    foreach net {VSS TOP CS1T SUM RMID V1 - SENSE - CS1B VREF} k {0 1 2 3 4 5 6 7 8 9 10} {
+        dict set m $net [expr {$en + 2.5 + 0.6 * $k}]
+    }
+    foreach net {R1_N R1 G X2 K2 K2_N S1D_N} k {0 1 2 3 4 5 6} {dict set gn $net [expr {$y0 + 0.8 + 0.6 * $k}]}
+    foreach net {S1D_N P1_N R1_N} k {0 1 2} {dict set gp $net [expr {$ep + 0.9 + 0.6 * $k}]}
+    foreach {kind dx w l nets gate} {
+        n 0 1 0.13 {CS1B VSS} S1D_N
+        n 1.5 2 0.13 {CS1T VSS} K2_N
+        n 3 2 0.13 {CS1T SUM} K2
+        n 4.5 2 0.13 {SUM SENSE SUM TOP SUM} X2
+        n 8 2 0.13 {VSS TOP VSS} G
+        n 10.5 3 0.3 {RMID V1 RMID SUM RMID} R1
+        n 14.7 0.5 0.13 {RMID VSS} R1_N
+        p 0 2 0.13 {CS1B VREF} S1D_N
+        p 4.5 2 0.13 {VREF SENSE VREF} P1_N
+        p 16.5 2 0.13 {RMID V1 RMID V1 RMID SUM RMID SUM RMID} R1_N
+    } {
+        set dir [expr {$kind eq "n" ? 1 : -1}]
+        set edge [expr {$kind eq "n" ? $en : $ep}]
+        lassign [fingers sg13_lv_${kind}mos $w $l $nets [expr {$x0 + $dx}] $edge $dir $m] xg
+        set channel [expr {$kind eq "n" ? $gn : $gp}]
+        tap $gate $xg [expr {$edge - $dir * 0.22}] [dict get $channel $gate]
+    }
+    set xr [expr {$x0 + 22.0}]
+    tie p [expr {$x0 - 0.5}] [expr {$xr + 0.5}] $y0
+    tie n [expr {$x0 - 0.5}] [expr {$xr + 0.5}] [expr {$ep + 2.8}]
+    rect nwell [expr {$x0 - 1.0}] [expr {$ep - 2.5}] [expr {$xr + 1.0}] [expr {$ep + 3.4}]
+
+    # clock and sensor pins at the left edge, the clocks of both rows joined
+    foreach net {R1_N R1 G X2 K2 K2_N S1D_N} {
+        track $net [dict get $gn $net] 0
+        pin $net m2 0.3 [dict get $gn $net] 0.6 0.3
+    }
+    track P1_N [dict get $gp P1_N] 0
+    pin P1_N m2 0.3 [dict get $gp P1_N] 0.6 0.3
+    track SENSE [dict get $m SENSE] 0
+    pin SENSE m2 0.3 [dict get $m SENSE] 0.6 0.3
+    riser S1D_N [expr {$x0 - 1.5}] [list [dict get $gn S1D_N] [dict get $gp S1D_N]]
+    riser R1_N [expr {$x0 - 0.9}] [list [dict get $gn R1_N] [dict get $gp R1_N]]
+
+    # supplies down to the rails, VSS also to the body tie
+    stack 1 3 [expr {$xr - 1.2}] $y0
+    riser VSS [expr {$xr - 1.2}] [list [dict get $m VSS]] 1.0
+    riser VREF [expr {$xr - 1.8}] [list [dict get $m VREF]] 5.0
+    stack 1 3 [expr {$xr - 0.6}] [expr {$ep + 2.8}]
+    vwire m3 [expr {$xr - 0.6}] 3.0 [expr {$ep + 2.8}]
+    foreach x [list [expr {$xr - 1.2}] [expr {$xr - 1.8}] [expr {$xr - 0.6}]] y {1.0 5.0 3.0} {via 3 $x $y}
+    return [dict create m $m top [expr {$ep + 3.4}] xr $xr]
+}
+
+# INTEGRATING AND START CAPACITORS
+# One row with Cint1 and Cs1 plates alternating, so that both have the row's centre as
+# centroid. Below the row the Cint1 top plates join the SUM bus (TopMetal1) and their bottom
+# plates the V1 bus (Metal5); above it the Cs1 plates join CS1B and CS1T likewise.
+proc cint_row {x0 y0 ysum yv1 ycsb ycst} {
+    global size
+    set x $x0
+    set pi [expr {$size(cint_side) + 1.2}]
+    set ps [expr {$size(cs_side) + 1.2}]
+    set yc [expr {$y0 + $pi / 2.0}]
+    for {set k 0} {$k < $size(cint_plates) + $size(cs_plates)} {incr k} {
+        set kind [expr {$k % 2 ? "cs" : "cint"}]
+        set plate [expr {$kind eq "cint" ? $pi : $ps}]
+        place [kit_cell cap_cmim [list w $size(${kind}_side) l $size(${kind}_side) wmax 75 lmax 75]] [expr {$x + $plate / 2.0}] $yc
+        set xm [expr {$x + $plate / 2.0}]
+        set lower [expr {$yc - $plate / 2.0}]
+        set upper [expr {$yc + $plate / 2.0}]
+        if {$kind eq "cint"} {
+            rect m6 [expr {$xm - 7}] [expr {$ysum - 1}] [expr {$xm - 1}] [expr {$lower + 4}]
+            rect m5 [expr {$xm + 1}] [expr {$yv1 - 1}] [expr {$xm + 7}] [expr {$lower + 0.3}]
+            lappend sum $xm
+        } else {
+            rect m5 [expr {$xm + 1}] [expr {$upper - 0.3}] [expr {$xm + 7}] [expr {$ycsb + 1}]
+            rect m6 [expr {$xm - 7}] [expr {$upper - 4}] [expr {$xm - 1}] [expr {$ycst + 1}]
+        }
+        set x [expr {$x + $plate + 3.0}]
+    }
+    return [expr {$x - 3.0}]
 }
 
 # ASSEMBLY
-proc instance {cell x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [snapped $x] [snapped $y]
-}
-
-proc export {block side net {dx 0} {dy 0}} {
-    set value [dict get [dict get $block $side] $net]
-    return [expr {$value + ($side in {top bottom} ? $dx : $dy)}]
-}
-
 snap internal
-set amp [opamp VSS]
-set sw [switches]
-set lg [array_logic]
-load cdc_int1
+resistors {25 8}
+opamp
+ref_array [offset_array]
+start cdc_int1
 
-# floor plan
-# Supplies run in Metal4 spines up the left side and Metal3 straps along the
-# bottom. The trim array logic sits to the right of the arrays.
-set spine {VSS 2.0 VDD 5.0 VREF 8.0}
-set xl 12.0
-set yband 11.0
-set lines {}
-for {set k 0} {$k <= $size(ref_bits)} {incr k} {lappend lines RD$k}
-for {set k 0} {$k < $size(off_bits)} {incr k} {lappend lines OD$k}
-lappend lines ODF
-set yarr [expr {$yband + [llength $lines] * 0.6 + 2.0}]
-
-# TRIM ARRAYS
-set ref_fixed [fixed_plates rfix $xl $yarr $size(ref_fixed) 1 $size(ref_fixed_plates)]
-set x [expr {[lindex $ref_fixed 2] + 5.0}]
-set ref [unit_array ref $x $yarr $size(ref_unit) $size(ref_cols) $size(ref_rows) \
-    [lrange $lines 0 [expr {$size(ref_bits) - 1}]]]
-set x [expr {$x + [dict get $ref width] + 5.0}]
-set off [unit_array off $x $yarr $size(off_unit) $size(off_cols) $size(off_rows) \
-    [lrange $lines [expr {$size(ref_bits) + 1}] end-1]]
-set x [expr {$x + [dict get $off width] + 5.0}]
-set off_fixed [fixed_plates ofix $x $yarr $size(off_fixed) 2 [expr {$size(off_fixed_plates) / 2}]]
-set xarr [lindex $off_fixed 2]
-set yarr_top $yarr
-foreach box [list $ref_fixed $off_fixed] {set yarr_top [expr {max($yarr_top, [lindex $box 3])}]}
-foreach a [list $ref $off] {set yarr_top [expr {max($yarr_top, $yarr + [dict get $a height])}]}
-set ytb [expr {$yarr_top + 6.0}]
-
-# BOTTOM-PLATE BAND
-set k 0
-foreach net $lines {
-    set bandy($net) [expr {$yband + 0.15 + $k * 0.6}]
-    set span($net) {}
-    incr k
+proc bounds {name} {
+    load $name
+    select top cell
+    set b [box values]
+    load cdc_int1
+    return $b
 }
-foreach a [list $ref $off] {
-    foreach {net columns} [dict get $a lines] {
-        foreach column $columns {
-            lassign $column xc ytop
-            vwire m4 $xc [expr {$bandy($net) - 0.15}] $ytop
-            via 3 $xc $bandy($net)
-            lappend span($net) $xc
+proc instance {name x y} {
+    place $name $x $y
+}
+proc sub {name port dx dy} {
+    global pins
+    lassign [dict get $pins $name $port] x y
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# trim arrays, the reference array left, the offset array right
+set xref 36.0
+lassign [bounds cdc_ref_array] rx1 ry1 rx2 ry2
+lassign [bounds cdc_offset_array] ox1 oy1 ox2 oy2
+set yoff 7.0
+set yref 7.0
+set ytop [expr {$yoff + $oy2}]
+set xoff [expr {$xref + $rx2 - $ox1 + 3.0}]
+instance cdc_ref_array $xref $yref
+instance cdc_offset_array $xoff $yoff
+
+# rails along the bottom
+set xend 358.0
+foreach net {VSS VDD VREF} y {1.0 3.0 5.0} {
+    hwire m4 0 $xend $y 1.6
+    pin $net m4 0.8 $y 1.6 1.6
+}
+
+# array pins: codes and phases to the bottom edge, P1D and P2D of both arrays joined over
+# the rails, supplies to their rails
+foreach {name dx dy} [list cdc_ref_array $xref $yref cdc_offset_array $xoff $yoff] {
+    dict for {port point} [dict get $pins $name] {
+        lassign $point x y
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        switch $port {
+            TOP {}
+            VSS {vwire m3 $x 1.0 $y 0.4; via 3 $x 1.0}
+            VREF {vwire m3 $x 5.0 $y; via 3 $x 5.0}
+            VDD {
+                hwire m3 [expr {$x - 0.7}] $x $y 0.4
+                vwire m3 [expr {$x - 0.7}] 3.0 $y 0.4
+                via 3 [expr {$x - 0.7}] 3.0
+            }
+            default {
+                vwire m3 $x 0 $y
+                lappend drop($port) $x
+            }
         }
     }
 }
-foreach {net box} [list RD$size(ref_bits) $ref_fixed ODF $off_fixed] {
-    lassign $box x0 y0 x1 y1
-    set xc [expr {($x0 + $x1) / 2.0}]
-    rect m5 [expr {$xc - 0.3}] [expr {$y0 - 1.3}] [expr {$xc + 0.3}] [expr {$y0 + 0.3}]
-    via 4 $xc [expr {$y0 - 0.9}] 0.4
-    vwire m4 $xc [expr {$bandy($net) - 0.15}] [expr {$y0 - 0.9}]
-    via 3 $xc $bandy($net)
-    lappend span($net) $xc
-}
-
-# ARRAY LOGIC
-set xlg [expr {$xarr + 5.0}]
-set ylg [expr {$yband + [llength $lines] * 0.6 + 2.0}]
-instance int1_logic $xlg $ylg
-foreach {net x} [dict get $lg bottom] {
-    set x [expr {$xlg + $x}]
-    if {[info exists bandy($net)]} {
-        vwire m4 $x [expr {$bandy($net) - 0.15}] [expr {$ylg + 0.2}]
-        via 3 $x $bandy($net)
-        lappend span($net) $x
-    } elseif {[dict exists $spine $net]} {
-        set y [expr {[dict get $spine $net]}]
-        vwire m4 $x [expr {$y - 0.15}] [expr {$ylg + 0.2}]
-        via 3 $x $y 0.4
-    } else {
-        vwire m4 $x 0 [expr {$ylg + 0.2}]
-        pin $net m4 $x 0.3 0.3 0.6
-    }
-}
-foreach net $lines {
-    hwire m3 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.3}] \
-        [expr {[tcl::mathfunc::max {*}$span($net)] + 0.3}] $bandy($net)
-}
-
-# TOP
-set xsw $xl
-set ysw [expr {$ytb + 6.0}]
-instance int1_switches $xsw $ysw
-set xtop [expr {$xsw + [export $sw bottom TOP]}]
-set ytop [expr {$ytb + 1.0}]
-hwire m6 [expr {min($xtop - 1.0, $xl)}] $xarr $ytop 2.0
-vwire m4 $xtop $ytop [expr {$ysw + 0.2}]
-stack 4 5 $xtop $ytop
-via 5 $xtop $ytop
-label_net TOP m6 [expr {$xtop + 2.0}] $ytop
-foreach a [list $ref $off] {
-    lassign [dict get $a top] x0 y0 x1 y1
-    set xc [expr {($x0 + $x1) / 2.0}]
-    via 6 $xc [expr {$y1 - 1.2}]
-    vwire m7 $xc [expr {$y1 - 2.2}] [expr {$ytop + 1.0}] 2.0
-    via 6 $xc $ytop
-}
-foreach box [list $ref_fixed $off_fixed] {
-    lassign $box x0 y0 x1 y1
-    set xc [expr {($x0 + $x1) / 2.0}]
-    rect m6 [expr {$xc - 2.0}] [expr {$y1 - 2.0}] [expr {$xc + 2.0}] $ytop
-}
-
-# Metal5 shield on VSS under the TOP bus, with a window for the TOP via
-rect m5 1.0 [expr {$ytb - 2.5}] [expr {$xtop - 1.2}] [expr {$ytb + 2.5}]
-rect m5 [expr {$xtop + 1.2}] [expr {$ytb - 2.5}] $xarr [expr {$ytb + 2.5}]
-rect m5 [expr {$xtop - 1.2}] [expr {$ytb - 2.5}] [expr {$xtop + 1.2}] [expr {$ytop - 1.2}]
-rect m5 [expr {$xtop - 1.2}] [expr {$ytop + 1.2}] [expr {$xtop + 1.2}] [expr {$ytb + 2.5}]
-via 4 2.0 $ytop 0.4
-
-# dummy rings to the shield
-foreach a [list $ref $off] unit [list $size(ref_unit) $size(off_unit)] rows [list $size(ref_rows) $size(off_rows)] {
-    lassign [dict get $a ring] x0 y0
-    set plate [expr {$unit + 1.2}]
-    set ym [expr {$y0 + ($rows + 1) * ($plate + 1.0) + $plate / 2.0}]
-    rect m6 [expr {$x0 - 3.6}] [expr {$ym - 0.82}] [expr {$x0 + 2.0}] [expr {$ym + 0.82}]
-    via 5 [expr {$x0 - 2.8}] $ym
-    rect m5 [expr {$x0 - 3.2}] [expr {$ym - 0.5}] [expr {$x0 + 1.0}] [expr {$ym + 0.5}]
-    rect m5 [expr {$x0 - 3.2}] $ym [expr {$x0 - 2.4}] [expr {$ytb}]
-}
-
-# SUMMING NODE, V1 AND THE START CAPACITOR
-set y0 [expr {$ysw + [dict get $sw height] + 14.0}]
-set row [cint_row $xl $y0]
-set ysum [expr {$y0 + 1.0}]
-set yv1 [expr {$y0 + 3.5}]
-set xamp [expr {[dict get $row right] - [dict get $amp width]}]
-set yamp [expr {$y0 - 3.0 - [dict get $amp height]}]
-instance cdc_opamp1 $xamp $yamp
-set ysw_top [expr {$ysw + [dict get $sw height]}]
-set yamp_top [expr {$yamp + [dict get $amp height]}]
-foreach {x yb} [list [expr {$xsw + [export $sw top SUM]}] $ysw_top \
-                     [expr {$xamp + [export $amp top INN]}] $yamp_top] {
-    vwire m4 $x [expr {$yb - 0.2}] $ysum
-    stack 4 5 $x $ysum
-    via 5 $x $ysum
-}
-foreach {x yb} [list [expr {$xsw + [export $sw top V1]}] $ysw_top \
-                     [expr {$xamp + [export $amp top OUT]}] $yamp_top] {
-    vwire m4 $x [expr {$yb - 0.2}] $yv1
-    via 4 $x $yv1 0.4
-}
-lassign [dict get $row cs1t] xv yv
-set x [expr {$xsw + [export $sw top CS1T]}]
-set yc [expr {$yv + 0.82}]
-rect m6 [expr {$xv - 0.82}] $yv [expr {$x + 0.82}] [expr {$yv + 1.64}]
-vwire m4 $x [expr {$ysw_top - 0.2}] $yc
-stack 4 5 $x $yc
-via 5 $x $yc
-lassign [dict get $row cs1b] xv yv
-set x [expr {$xsw + [export $sw top CS1B]}]
-rect m5 [expr {$xv - 0.5}] $yv [expr {$x + 0.3}] [expr {$yv + 1.0}]
-vwire m4 $x [expr {$ysw_top - 0.2}] [expr {$yv + 0.5}]
-via 4 $x [expr {$yv + 0.5}] 0.4
-label_net SUM m6 [expr {[dict get $row right] - 2.0}] [expr {$y0 + 1.0}]
-
-# SUPPLIES
-set xr [expr {[dict get $row right] + 3.0}]
-set spine_top $ysw_top
-dict for {net x} $spine {
-    vwire m4 $x 1.0 $spine_top 2.0
-}
-# each strap lies at the height of its spine's x
-dict for {net y} $spine {
-    set x2 [expr {$net eq "VREF" ? $xlg + [dict get $lg width] : $xr + 5.0}]
-    hwire m3 1.0 $x2 $y 2.0
-    via 3 $y $y 0.4
-}
-foreach {net x} [list VSS [expr {$xr + 1.0}] VDD [expr {$xr + 4.0}]] {
-    vwire m4 $x 1.0 $yamp_top 2.0
-    via 3 $x [expr {$net eq "VSS" ? 2.0 : 5.0}] 0.4
-    set y [expr {$yamp + [export $amp right $net]}]
-    hwire m3 [expr {$xamp + [dict get $amp core] - 0.3}] [expr {$x + 0.15}] $y
-    via 3 $x $y
-}
-foreach {block x0 y0b} [list $sw $xsw $ysw] {
-    dict for {net y} [dict get $block left] {
-        set y [expr {$y0b + $y}]
-        if {[dict exists $spine $net]} {
-            set x [dict get $spine $net]
-            hwire m3 [expr {$x - 0.15}] [expr {$x0 + 0.3}] $y
-            via 3 $x $y
-        } elseif {$net eq "SENSE"} {
-            pin $net m3 [expr {$x0 + 0.3}] $y 0.6 0.3
-        } else {
-            hwire m3 0 [expr {$x0 + 0.3}] $y
-            pin $net m3 0.3 $y 0.6 0.3
-        }
+foreach port [array names drop] {
+    lassign $drop($port) x1 x2
+    pin $port m3 $x1 0.3 0.3 0.6
+    if {$x2 ne ""} {
+        set y [dict get {P1D 6.3 P2D 6.9} $port]
+        hwire m4 $x1 $x2 $y
+        foreach x [list $x1 $x2] {via 3 $x $y}
     }
 }
 
-# PORTS
-dict for {net x} $spine {pin $net m4 $x [expr {$spine_top - 1.0}] 2.0 2.0}
-set y [expr {$yamp + [export $amp right IBP]}]
-hwire m3 [expr {$xamp + [dict get $amp core] - 0.3}] [expr {$xr + 7.0}] $y
-pin IBP m3 [expr {$xr + 6.7}] $y 0.6 0.3
-rect m5 [dict get $row right] [expr {$y0 + 2.5}] [expr {$xr + 7.0}] [expr {$y0 + 4.5}]
-pin V1 m5 [expr {$xr + 6.0}] [expr {$y0 + 3.5}] 2.0 2.0
-# clock ports that no switch uses yet
-set y [expr {$yarr + 1.0}]
-foreach net $phases {
-    if {[dict exists [dict get $sw left] $net]} continue
-    hwire m3 0 0.6 $y
-    pin $net m3 0.3 $y 0.6 0.3
-    set y [expr {$y + 1.2}]
+# SWITCHES, BUSES AND OP-AMP 1
+set sw [switches 8.0 81.0]
+set m [dict get $sw m]
+set yblock [dict get $sw top]
+set ysum [expr {$ytop + 7.0}]
+set yv1 [expr {$ytop + 3.5}]
+set xt [expr {[dict get $sw xr] + 1.5}]
+track TOP [dict get $m TOP] $xt
+riser SUM 11.6 [list [dict get $m SUM]] "" $yblock
+riser V1 26.0 [list [dict get $m V1]] "" $yblock
+track CS1B [dict get $m CS1B] 2.5
+track CS1T [dict get $m CS1T] 5.0
+lines
+
+# TOP: TopMetal2 along the tops of both arrays over a Metal5 shield on VSS, and down to
+# the switches at their left
+stack 2 7 $xt [dict get $m TOP]
+vwire m7 $xt [dict get $m TOP] $ytop 2.0
+hwire m7 [expr {$xt - 1.0}] [expr {$xoff + $ox2}] [expr {$ytop - 1.0}] 2.0
+rect m5 [expr {$xt + 1.5}] [expr {$ytop - 4.0}] [expr {$xoff + $ox2}] [expr {$ytop + 1.0}]
+box [snapped [expr {$xt + 4.0}]] [snapped [expr {$ytop - 1.0}]] [snapped [expr {$xt + 4.0}]] [snapped [expr {$ytop - 1.0}]]
+label TOP FreeSans 0.3 0 0 0 c m7
+
+# op-amp 1 at the right, under both buses
+set xop 285.0
+set yop [expr {$yblock - 30.5}]
+instance cdc_opamp1 $xop $yop
+foreach {net y} [list SUM $ysum V1 $yv1] port {INN OUT} x {11.6 26.0} {
+    lassign [sub cdc_opamp1 $port $xop $yop] xa ya
+    foreach {xv yv} [list $x [expr {$yblock - 0.15}] $xa $ya] {
+        via 3 $xv $yv
+        vwire m4 $xv $yv $y
+        via 4 $xv $y
+        if {$net eq "SUM"} {via 5 $xv $y}
+    }
+}
+lassign [sub cdc_opamp1 VSS $xop $yop] xs ys
+vwire m3 $xs 1.0 $ys 0.4
+via 3 $xs 1.0
+lassign [sub cdc_opamp1 INP $xop $yop] x y
+via 3 $x $y
+vwire m4 $x $ys $y
+hwire m4 $xs $x $ys
+via 3 $xs $ys
+lassign [sub cdc_opamp1 VDD $xop $yop] x y
+via 3 $x $y
+hwire m4 [expr {$xop - 1.0}] $x $y
+via 3 [expr {$xop - 1.0}] $y
+vwire m3 [expr {$xop - 1.0}] 3.0 $y 0.4
+via 3 [expr {$xop - 1.0}] 3.0
+lassign [sub cdc_opamp1 IBP $xop $yop] x y
+via 3 $x $y
+vwire m4 $x [expr {$yop - 2.5}] $y
+hwire m4 $x $xend [expr {$yop - 2.5}]
+pin IBP m4 [expr {$xend - 0.3}] [expr {$yop - 2.5}] 0.6 0.3
+
+# capacitor row and its buses; CS1B and CS1T come down the left end to the switches
+set yrow [expr {$ysum + 3.0}]
+set ycsb [expr {$yrow + $size(cint_side) + 1.2 + 2.0}]
+set ycst [expr {$ycsb + 3.5}]
+set xrow [cint_row 9.0 $yrow $ysum $yv1 $ycsb $ycst]
+hwire m6 10.5 [expr {$xrow - 30.0}] $ysum 2.0
+hwire m5 25.0 $xend $yv1 2.0
+pin V1 m5 [expr {$xend - 1.0}] $yv1 2.0 2.0
+box 14 [snapped $ysum] 14 [snapped $ysum]
+label SUM FreeSans 0.3 0 0 0 c m6
+hwire m5 1.5 [expr {$xrow - 20.0}] $ycsb 2.0
+hwire m6 4.0 [expr {$xrow - 20.0}] $ycst 2.0
+vwire m5 2.5 [expr {[dict get $m CS1B] - 0.2}] [expr {$ycsb + 1.0}] 2.0
+vwire m6 5.0 [expr {[dict get $m CS1T] - 0.82}] [expr {$ycst + 1.0}] 2.0
+stack 2 5 2.5 [dict get $m CS1B]
+stack 2 5 5.0 [dict get $m CS1T]
+via 5 5.0 [dict get $m CS1T]
+
+# clock ports that no switch uses
+foreach net {P1 P2 P2_N X2_N G_N S1D} k {0 1 2 3 4 5} {
+    pin $net m2 0.3 [expr {70.0 + 1.2 * $k}] 0.6 0.3
 }
 
 select top cell

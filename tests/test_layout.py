@@ -23,7 +23,7 @@ def instances(text):
 
 
 def unit_groups(gds, side):
-    """Bit group of every unit of side um in the top cell, read from the x offset of the
+    """Bit group of every unit of side um in the layout, read from the x offset of the
     Via4 under its plate, as {group: [(x, y) of plate centres]}."""
     import klayout.db as db
 
@@ -31,12 +31,19 @@ def unit_groups(gds, side):
     layout.read(str(gds))
     top = layout.top_cell()
     name = "cap_cmim_w{}_l{}".format(*[f"{side:g}".replace(".", "p")] * 2)
-    units = [inst.bbox().to_dtype(layout.dbu) for inst in top.each_inst()
-             if layout.cell(inst.cell_index).name == name]
+    units = []
+    found = top.begin_instances_rec()
+    while not found.at_end():
+        if found.inst_cell().name == name:
+            units.append(found.inst_cell().dbbox().transformed(found.dtrans() * found.inst_dtrans()))
+        found.next()
     if not units:
         raise ValueError(f"no {name} in {gds}")
-    vias = [shape.bbox().to_dtype(layout.dbu).center()
-            for shape in top.shapes(layout.layer(*VIA4)).each()]
+    vias = []
+    shapes = top.begin_shapes_rec(layout.layer(*VIA4))
+    while not shapes.at_end():
+        vias.append(shapes.shape().dbbox().transformed(shapes.dtrans()).center())
+        shapes.next()
     found = []
     for plate in units:
         below = [v for v in vias if plate.left < v.x < plate.right and plate.bottom - 0.7 < v.y < plate.bottom]
