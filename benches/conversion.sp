@@ -1,6 +1,4 @@
 conversion of one or more frames on transistors, control logic in Icarus
-.include $ROOT/spice/cdc_int1_net.sp
-.include $ROOT/spice/cdc_int1.sp
 .include $ROOT/spice/cdc_int2_net.sp
 .include $ROOT/spice/cdc_int2.sp
 .include $ROOT/spice/cdc_modulator.sp

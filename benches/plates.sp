@@ -1,6 +1,4 @@
 lowest plate voltages of both DAC branches inside the running modulator
-.include $ROOT/spice/cdc_int1_net.sp
-.include $ROOT/spice/cdc_int1.sp
 .include $ROOT/spice/cdc_int2_net.sp
 .include $ROOT/spice/cdc_int2.sp
 .include $ROOT/spice/cdc_modulator.sp

@@ -1,6 +1,4 @@
 integrator 1 settling error at the end of phi2, against a stretched phi2
-.include $ROOT/spice/cdc_int1_net.sp
-.include $ROOT/spice/cdc_int1.sp
 .include $ROOT/spice/cdc_int2_net.sp
 .include $ROOT/spice/cdc_int2.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

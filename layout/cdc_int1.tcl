@@ -117,11 +117,6 @@ proc riser {net x ys {y1 ""} {y2 ""}} {
     }
 }
 
-# Gate contact of a device: Metal1 pad or strap, via stack up to Metal3
-proc gate_stack {x y} {
-    stack 1 3 $x $y
-}
-
 # One device of nf fingers, all on one gate. x is the centre of the first strip, edge the
 # y of the diffusion edge on the gate side, and dir 1 puts the gates below the diffusion,
 # -1 above. nets names every strip from left to right; each strip taps its net's track in
@@ -207,7 +202,7 @@ proc opamp {} {
         1.6 0.5 {VD VSS} mnc
     } {
         lassign [fingers sg13_lv_nmos $w $l $nets $x $en 1 $at] xg($name) yg
-        gate_stack $xg($name) $yg
+        stack 1 3 $xg($name) $yg
         foreach net $nets {
             if {$net eq "VSS"} {vwire m1 $x [expr {$en + $w - 0.3}] [expr {$en + 5.8}] 0.26}
             set x [expr {$x + $l + 0.38}]
@@ -269,11 +264,11 @@ proc opamp {} {
     vwire m1 [expr {$x0 + 18 * $p}] [expr {$ep + 4.5}] [expr {$ep + 5.3}] 0.26
     set top [expr {$ep + 6.5}]
     set xn [expr {$x0 + 8.5 * $p}]
-    gate_stack $xn [expr {$ep + 5.35}]
+    stack 1 3 $xn [expr {$ep + 5.35}]
     vwire m3 $xn [expr {$ep + 5.0}] $top
     pin INN m3 $xn [expr {$top - 0.3}] 0.3 0.6
     set xp [expr {$x0 + 3.5 * $p}]
-    gate_stack $xp [expr {$ep - 0.35}]
+    stack 1 3 $xp [expr {$ep - 0.35}]
     pin INP m3 $xp [expr {$ep - 0.35}] 0.4 0.4
 
     # risers
@@ -287,7 +282,7 @@ proc opamp {} {
     riser OUT $xo [list [expr {$en + 0.6}] [expr {$eb + 0.7}] [expr {$ea + 0.7}]] "" $top
     pin OUT m3 $xo [expr {$top - 0.3}] 0.3 0.6
     set xi [expr {$xb + 1.38}]
-    foreach e [list $eb $ea] {gate_stack $xi [expr {$e - 0.35}]}
+    foreach e [list $eb $ea] {stack 1 3 $xi [expr {$e - 0.35}]}
     riser IBP $xi [list [expr {$ea + 2.5}]] [expr {$eb - 0.35}]
     pin IBP m3 $xi [expr {$eb + 0.3}] 0.3 0.6
 
@@ -688,7 +683,6 @@ proc cint_row {x0 y0 ysum yv1 ycsb ycst} {
         if {$kind eq "cint"} {
             rect m6 [expr {$xm - 7}] [expr {$ysum - 1}] [expr {$xm - 1}] [expr {$lower + 4}]
             rect m5 [expr {$xm + 1}] [expr {$yv1 - 1}] [expr {$xm + 7}] [expr {$lower + 0.3}]
-            lappend sum $xm
         } else {
             rect m5 [expr {$xm + 1}] [expr {$upper - 0.3}] [expr {$xm + 7}] [expr {$ycsb + 1}]
             rect m6 [expr {$xm - 7}] [expr {$upper - 4}] [expr {$xm - 1}] [expr {$ycst + 1}]
@@ -712,12 +706,8 @@ proc bounds {name} {
     load cdc_int1
     return $b
 }
-proc instance {name x y} {
-    place $name $x $y
-}
 proc sub {name port dx dy} {
-    global pins
-    lassign [dict get $pins $name $port] x y
+    lassign [dict get $::pins $name $port] x y
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
@@ -729,8 +719,8 @@ set yoff 7.0
 set yref 7.0
 set ytop [expr {$yoff + $oy2}]
 set xoff [expr {$xref + $rx2 - $ox1 + 3.0}]
-instance cdc_ref_array $xref $yref
-instance cdc_offset_array $xoff $yoff
+place cdc_ref_array $xref $yref
+place cdc_offset_array $xoff $yoff
 
 # rails along the bottom
 set xend 358.0
@@ -798,7 +788,7 @@ label TOP FreeSans 0.3 0 0 0 c m7
 # op-amp 1 at the right, under both buses
 set xop 285.0
 set yop [expr {$yblock - 30.5}]
-instance cdc_opamp1 $xop $yop
+place cdc_opamp1 $xop $yop
 foreach {net y} [list SUM $ysum V1 $yv1] port {INN OUT} x {11.6 26.0} {
     lassign [sub cdc_opamp1 $port $xop $yop] xa ya
     foreach {xv yv} [list $x [expr {$yblock - 0.15}] $xa $ya] {
