@@ -504,18 +504,21 @@ proc trim_array {name unit cols rows bits large {height 0}} {
         set y [expr {$y + 0.6}]
     }
 
-    # capacitors
-    set y0 [expr {max($y + 1.0, $height - 4.0 - ($rows + 2) * ($unit + 2.2))}]
-    set sheets [list [unit_array 0 $y0 $unit $cols $rows $nets $band]]
-    set x [expr {($cols + 2) * ($unit + 2.2) + 3.0}]
-    set y1 [expr {$y0 + ($rows + 2) * ($unit + 2.2) - 1.0}]
+    # capacitors, their tops level
+    set tall [expr {($rows + 2) * ($unit + 2.2) - 1.0}]
     foreach section $large {
         lassign $section net side count
-        set y [expr {max($y0, $y1 - ($count > 1 ? 2 : 1) * ($side + 1.2))}]
-        lappend sheets [plates $x $y $side $count $net $band]
+        set tall [expr {max($tall, ($count > 1 ? 2 : 1) * ($side + 1.2))}]
+    }
+    set y1 [expr {max($y + 1.0, $height - 5.0 - $tall) + $tall}]
+    set sheets [list [unit_array 0 [expr {$y1 + 1.0 - ($rows + 2) * ($unit + 2.2)}] $unit $cols $rows $nets $band]]
+    set x [expr {($cols + 2) * ($unit + 2.2) + 3.0}]
+    foreach section $large {
+        lassign $section net side count
+        lappend sheets [plates $x [expr {$y1 - ($count > 1 ? 2 : 1) * ($side + 1.2)}] $side $count $net $band]
         set x [expr {$x + ($count + 1) / 2 * ($side + 1.2) + 3.0}]
     }
-    set ytop [expr {$y0 + ($rows + 2) * ($unit + 2.2) + 2.0}]
+    set ytop [expr {$y1 + 3.0}]
     foreach sheet $sheets {
         lassign $sheet x1 y1 x2 y2
         set xc [expr {($x1 + $x2) / 2.0}]
@@ -781,7 +784,11 @@ lines
 stack 2 7 $xt [dict get $m TOP]
 vwire m7 $xt [dict get $m TOP] $ytop 2.0
 hwire m7 [expr {$xt - 1.0}] [expr {$xoff + $ox2}] [expr {$ytop - 1.0}] 2.0
-rect m5 [expr {$xt + 1.5}] [expr {$ytop - 4.0}] [expr {$xoff + $ox2}] [expr {$ytop + 1.0}]
+set xs [expr {$xoff + $ox2 + 1.5}]
+rect m5 [expr {$xt + 1.5}] [expr {$ytop - 4.0}] [expr {$xs + 0.5}] [expr {$ytop + 1.0}]
+stack 3 5 $xs [expr {$ytop - 1.5}]
+vwire m3 $xs 1.0 [expr {$ytop - 1.5}]
+via 3 $xs 1.0
 box [snapped [expr {$xt + 4.0}]] [snapped [expr {$ytop - 1.0}]] [snapped [expr {$xt + 4.0}]] [snapped [expr {$ytop - 1.0}]]
 label TOP FreeSans 0.3 0 0 0 c m7
 
