@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert test clean
+.PHONY: all setup netlists logic convert readings-schematic test clean
 
 SPAN ?= 0.5
 
@@ -51,6 +51,16 @@ build/.setup:
 # ONE CONVERSION
 convert: setup netlists logic
 	signoff sim signoff/cdc.toml conversion --corner typical --at span=$(SPAN) --at vdd=1.2 -j 1 --out build/convert
+
+# READINGS ON THE SCHEMATIC
+# Every row of the conversion bench at every corner, integrator 1 from its schematic. That is
+# 18 conversions of 15 to 30 minutes each. READINGS_BENCH runs another bench the same way.
+READINGS_BENCH ?= conversion
+READINGS_JOBS ?= 3
+
+readings-schematic: setup netlists logic layout
+	signoff sim signoff/cdc.toml $(READINGS_BENCH) --corner typical,slow,fast --schematic \
+	    -j $(READINGS_JOBS) --out build/readings-schematic/$(READINGS_BENCH)
 
 # TESTS AND SIGN-OFF
 test: setup netlists logic

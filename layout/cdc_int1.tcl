@@ -54,9 +54,9 @@ proc pin {name layer x y {w 0.6} {h 0.6}} {
 }
 
 # DEVICES
-# The kit's generators are called directly, so that every cell is named after its sizes.
-# Magic's own gencell names are a 30-bit hash of the parameters, which can collide and then
-# draw two different devices into one cell.
+# The kit's generators are called directly, so that every cell is named after its sizes and
+# the side of its gate contacts. Magic's own gencell names are a 30-bit hash of the
+# parameters, which can collide and then draw two different devices into one cell.
 proc kit_cell {model params} {
     set name $model
     foreach key {w l nf topc} {
@@ -80,6 +80,13 @@ proc kit_cell {model params} {
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [snapped $x] [snapped $y]
+}
+
+# New cell to draw in; pin keeps its ports under its name
+proc start {name} {
+    global cell
+    set cell $name
+    load $name
 }
 
 # Metal2 tracks: each tap and riser adds its x to the track of its net at that height, and
@@ -175,12 +182,6 @@ proc resistor {l x y} {
 # Rows from the bottom: bias and zero resistors, NMOS (M6 halves about the M3/M4 mirror,
 # then M8 and MNC), the PMOS bias bank in two rows and the input pair. Drains tap Metal2
 # tracks over their row and Metal3 risers join the rows.
-proc start {name} {
-    global cell
-    set cell $name
-    load $name
-}
-
 proc opamp {} {
     global size
     start cdc_opamp1
@@ -490,7 +491,6 @@ proc plates {x0 y0 side count net band} {
 # a TopMetal2 strap (TOP) along the top edge over the ring, and the ring's Metal5 reaches the
 # top edge for the shield above.
 proc trim_array {name unit cols rows bits large {height 0}} {
-    global size
     start $name
     set t [logic_tracks 1.0]
     set nets {}
@@ -696,12 +696,7 @@ proc cint_row {x0 y0 ysum yv1 ycsb ycst} {
 }
 
 # ASSEMBLY
-snap internal
-resistors {25 8}
-opamp
-ref_array [offset_array]
-start cdc_int1
-
+# Bounding box of a cell drawn before, and the place of one of its ports in the top cell
 proc bounds {name} {
     load $name
     select top cell
@@ -709,10 +704,17 @@ proc bounds {name} {
     load cdc_int1
     return $b
 }
+
 proc sub {name port dx dy} {
     lassign [dict get $::pins $name $port] x y
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
+
+snap internal
+resistors {25 8}
+opamp
+ref_array [offset_array]
+start cdc_int1
 
 # trim arrays, the reference array left, the offset array right
 set xref 36.0
