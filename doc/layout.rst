@@ -3,146 +3,192 @@ Layout of integrator 1
 
 .. image:: cdc_int1_layout.png
 
-The first integrator (cdc_int1) is drawn by one Magic script, layout/cdc_int1.tcl. It places
-the kit's devices, Magic's IHP generators for the MOS devices and cap_cmim and the kit's KLayout
-PCell for rppd, and draws every wire itself. ``make layout`` writes build/layout/cdc_int1.gds
-and the schematic that LVS compares, build/layout/cdc_int1.spice, which is the block's netlists
-without their estimated wire loads (the cparasitic instances). ``make layout-png`` redraws the
-picture above from the GDS. The block is 377 um by 201 um (75,961 um2).
+The first integrator (cdc_int1) is drawn as one block of 358.4 um by 166.1 um (59,515 um2). It
+holds op-amp 1, the sensor, reset, start and TOP switches, Cint1 and Cs1, and both trim arrays
+with their switch logic. The kit's KLayout deck finds no violation in it, and LVS matches its 250
+devices and 36 ports against the schematic without estimated wire loads. Both come from
+``signoff run signoff/cdc_int1.toml``, which ends in SIGNOFF PASS. Extracted with capacitance
+only, the block meets its loop rows at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (run)
+     - Limit
+     - Schematic, no wire loads
+     - Schematic, estimated wire loads
+     - Extracted
+   * - opamp1_gain (opamp1_loop, every corner)
+     - >= 60 dB
+     - 62.6 dB (fast)
+     - 62.6 dB (fast)
+     - 62.2 dB (fast)
+   * - opamp1_pm, worse phase (opamp1_loop, every corner)
+     - >= 55 deg
+     - 69.4 deg (fast, phi2)
+     - 66.1 deg (fast, phi1)
+     - 65.7 deg (fast, phi1)
+   * - sense_capacitance (int1_sense, every corner)
+     - <= 10 fF
+     - 5.1 fF (slow)
+     - not run
+     - 8.9 fF (slow)
+   * - int1_settling (settling, slow at -40 and 85 C)
+     - <= 0.1 %
+     - 0.19 % (-40 C)
+     - 0.28 % (-40 C)
+     - 0.27 % (-40 C), missed
+
+The schematic columns are ``signoff sim`` with ``--schematic``: without wire loads is the
+netlist that LVS compares, and with estimated wire loads is the block's own netlists with their
+cap_cpara loads, as simulated before the layout existed. There the loop figures come from the
+earlier loop bench with a Tian probe at the op-amp output. The settling row was already missed
+on the schematic, and it stands in the pending list.
+
+One conversion at typical and span 0.5 on the extracted block reads 0.65 % FS against the 2 %
+row (conversion, typical, span 0.5, extracted). The other conversions were not run on the
+extracted block. ``make readings-schematic`` runs every conversion row at every corner on the
+schematic.
 
 Floor plan
 ----------
 
 - Cint1 and Cs1 lie in one row across the top, Cint1 and Cs1 plates alternating (four 48.3 um
-  plates and three 43.2 um plates). Both capacitors share one centroid, so the start level
+  plates and three 43.2 um plates). Both have the row's centre as centroid, so the start level
   follows their ratio alone.
-- Below the row the Cint1 bottom plates join the V1 bus on Metal5 and their top plates the SUM
-  bus on TopMetal1. Above it the Cs1 plates join CS1B and CS1T, which come down the left end
-  to the start switches.
-- The switch block sits under the left end of the SUM bus and holds the sensor, TOP, start and
-  reset switches. Op-amp 1 sits under the right part, with the Miller capacitor at its side.
-  Each of them reaches SUM and V1 with one short Metal4 jumper and a via stack.
-- The trim arrays lie under the switch block. Their shared top plate TOP (6.45 pF) is one
-  TopMetal1 bus along their top edge, over a Metal5 shield on VSS, and reaches the TOP switches
-  in the block above through one Metal4 jumper of about 15 um.
-- The array logic is placed to the right of the arrays, and the bottom plates reach it through a
-  band of Metal3 lines under the arrays.
-- Supplies run in Metal4 spines (VSS, VDD, VREF) up the left side and along the right edge, joined
-  by Metal3 straps along the bottom.
+- Below the row the Cint1 top plates join the SUM bus on TopMetal1 and their bottom plates the
+  V1 bus on Metal5. Above it the Cs1 plates join CS1B and CS1T, which come down the left end to
+  the switches.
+- The switches sit at the left under the buses, next to the SENSE and clock pins. Op-amp 1 sits
+  at the right under the buses. Each reaches SUM and V1 with a short Metal4 riser.
+- Both trim arrays lie under the buses with their tops level, the reference array at the left.
+  Their shared top plate TOP (6.45 pF) is a TopMetal2 bus along their top edge over a Metal5
+  shield on VSS. At its left end a TopMetal2 drop of 10 um and a Metal2 track of 17 um take it
+  to the TOP switches.
+- Each array is a cell with its switch logic at the bottom, a band of Metal3 lines for the
+  bottom plates above the logic and the capacitors above the band.
+- VSS, VDD and VREF run as Metal4 rails along the bottom edge. The codes and array phases leave
+  at the bottom edge, the switch clocks at the left edge.
 
 Matching
 --------
 
-- The input pair is drawn as four units of two 5 um by 2 um fingers for each device, in two
-  rows of ABBA with a dummy at each end.
-- M3 and M4 form one ABBA row of 5 um by 2 um units, with the halves of M6 on either side and
-  dummies of the mirror's length at the ends.
-- MB, MT, M7 and MBC are 60 units of 4 um by 1 um in two rows. The upper row is the lower one
-  reversed, so every device is point-symmetric about the centre. MB and MBC sit in the middle
-  and MT is spread along the rows.
+- The input pair is one row of 2 um by 5 um fingers, units of two fingers in the order ABBABAAB
+  with a dummy finger at each end (gate, source and drain on TAIL). The gates of M1 are
+  contacted above the row and those of M2 below it.
+- M3 and M4 are one ABBA row of 2.5 um fingers between the two halves of M6.
+- MB, MT, M7 and MBC are two rows of 15 drain strips of 4 um by 1 um fingers, with a dummy
+  finger at each end tied to VDD. MB and MBC take the middle strip of the two rows, MT is
+  spread point-symmetrically over both.
 - The offset units (63 of 5.42 um) fill 9 by 7 places and the reference units (15 of 3.48 um)
   3 by 5. Unit 0 takes the centre and the other groups point-symmetric pairs, group k on every
-  2^k-th pair along the scan. A ring of dummies with both plates on VSS surrounds each array.
-  The unit top plates form one TopMetal1 sheet inside the ring, which reaches the TOP bus over
-  the ring on TopMetal2. Each bottom plate drops through a Metal5 tab to its group's Metal4
-  line under the column.
-- The fixed plates of both arrays sit beside their unit arrays with one shared bottom plate
-  each. tests/test_layout.py checks the unit counts and group centroids from the GDS.
+  2^k-th pair along the scan. A ring of dummies with both plates on VSS surrounds each array,
+  tied to the shield. tests/test_layout.py checks the unit counts and group centroids in the GDS.
+- The fixed plates of each array share one bottom plate beside its unit array.
 
-Routing
--------
+Wiring
+------
 
-The transistors are placed in rows by the script's own block builder. Each row has a channel
-of Metal3 tracks below it for the gates and one above it for sources and drains, reached by
-Metal2 stubs. Tracks are packed left edge first. A net that reaches more than one channel or the
-edge of its block gets one Metal4 jumper. The body taps lie above each source and drain channel
-so that those stubs stay short. Devices with two or more fingers have their drains joined by a
-Metal1 staple and bring out one drain pin.
+The script places the kit's devices and draws every wire itself. A device is one generator cell
+whose strips tap Metal2 tracks over or beside its row through Metal1 stubs, and Metal3 risers
+join the tracks of different rows. Every track height and riser place is given by hand. The switch logic of
+the arrays is a row of slices, one for each bottom plate, with the PMOS above the NMOS and one
+gate channel between them. A slice drives its plate to VREF or VSS with UP = NAND(phase, code)
+and DN = NAND(other phase, code). The phase logic of the reference DAC is two more slices.
 
-SENSE is treated as a quiet net. Both sensor switches have SENSE on their shared middle strip,
-the staple of the other terminal reaches out so that its stub stands away from the SENSE stub,
-and the SENSE tracks and jumper keep an empty track and column on either side. The first draw
-had 16.6 fF at SENSE and this brought it to 9.5 fF (doc/notes/int1-sense-capacitance.rst).
+Three nets are kept short:
 
-Results
--------
+- SENSE takes the shared middle strip of both sensor switches. Its track keeps an empty track on
+  either side and runs 13 um to the pin. Its wiring adds 4.0 fF to the 5.1 fF that the
+  schematic reads.
+- TOP reaches the summing node through one switch, drawn in one diffusion with the sensor
+  switch. Its bus runs over the shield, so 57 fF of its 149 fF of wiring goes to VSS and most of
+  the rest to the bottom plates of its own arrays.
+- SUM has 109 fF of wiring, of which 32 fF go to VSS, 28 fF to V1 (in parallel with Cint1) and
+  20 fF to CS1T.
 
-The figures come from ``signoff run signoff/cdc_int1.toml`` (extracted, capacitance only) and
-from the same benches on the schematic, once with ``signoff sim --schematic`` (no wire loads)
-and once on the block's netlists with their estimated wire loads. The worst corner is given,
-with the corner.
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Schematic
-     - With wire loads
-     - Extracted
-   * - opamp1_gain, op-amp 1 open-loop DC gain in phi2
-     - >= 60 dB
-     - 67.1 dB (fast)
-     - 67.1 dB (fast)
-     - 67.1 dB (fast)
-   * - opamp1_pm, phase margin in phi2 at full span
-     - >= 55 deg
-     - 74.4 deg (fast)
-     - 73.3 deg (fast)
-     - 71.2 deg (fast)
-   * - sense_capacitance, SENSE with both switches open
-     - <= 10 fF
-     - 6.2 fF (slow)
-     - 9.5 fF (slow)
-     - 9.6 fF (slow)
+   * - Ports
+     - Layer and edge
+   * - VSS, VDD, VREF
+     - Metal4 rails along the bottom edge, labelled at the left end
+   * - SENSE, P1_N, X2, G, K2, K2_N, S1D_N, R1, R1_N
+     - Metal2 at the left edge
+   * - P1, P2, P2_N, X2_N, G_N, S1D
+     - Metal2 at the left edge, used by no switch
+   * - P1D, P1D_N, P2D, P2D_N, BIT, BIT_N, OFFSET5 to OFFSET0, GAIN3 to GAIN0
+     - Metal3 at the bottom edge
+   * - V1
+     - Metal5, right end of the V1 bus
+   * - IBP
+     - Metal4 at the right edge
 
-Each bench prints more figures at every corner:
+SUM and TOP are labelled in the top cell, so benches can probe them in the extracted netlist as
+xint.sum and xint.xnet.top.
 
-.. list-table::
+Loop bench on the drawn block
+-----------------------------
+
+The loop of op-amp 1 closes inside the block, so opamp1_loop drives a current into the summing
+node by its name in the netlist (xint.sum) and then into V1. The two runs give the admittance
+matrix of everything at SUM and V1. Taking Cint1 out of it (four reference plates at the same
+corner) leaves the op-amp with its loads, and Middlebrook's voltage and current ratios at a
+break between the op-amp output and Cint1 give the loop gain. Both clock phases are measured.
+On the same schematic with wire loads, the earlier bench with a Tian probe read 70.8 and 75.6
+deg at typical (phi2, phi1) and this one 70.8 and 75.0 deg, and 68.4 and 66.1 deg against 68.3
+and 65.5 deg at fast. The off switches at the summing node stay in the op-amp's share, so below
+about 50 kHz the bench gives A beta, and the DC figure is the open-loop gain A.
+
+.. list-table:: opamp1_loop on the extracted block (signoff run of cdc_int1)
    :header-rows: 1
 
-   * - Figure (extracted)
+   * - Figure
      - typical
      - slow
      - fast
    * - gain_db
-     - 68.8
-     - 69.8
-     - 67.1
-   * - loopgain_db (A beta at 10 kHz)
-     - 62.0
-     - 61.8
-     - 57.7
-   * - beta at 100 kHz
-     - 0.549
-     - 0.551
-     - 0.544
-   * - ugf_mhz
-     - 22.2
-     - 17.0
-     - 27.9
-   * - pm_deg
-     - 74.1
-     - 75.2
-     - 71.2
-   * - sense_ff
-     - 9.52
-     - 9.63
-     - 9.40
+     - 65.6
+     - 67.3
+     - 62.2
+   * - pm_phi2_deg
+     - 70.8
+     - 72.0
+     - 68.2
+   * - pm_phi1_deg
+     - 75.1
+     - 81.3
+     - 65.7
+   * - ugf_phi2_mhz
+     - 19.4
+     - 15.2
+     - 23.5
+   * - ugf_phi1_mhz
+     - 47.5
+     - 35.4
+     - 58.0
+   * - beta_phi2 at 100 kHz
+     - 0.550
+     - 0.552
+     - 0.548
 
-The loop closes inside the block, so no Tian probe can be placed in it. The loop bench
-(layout/int1_loop.sp) excites the block at SENSE, which reaches the summing node through the
-closed sensor switch, and at V1. From the two runs it forms the admittance matrix at SUM and V1,
-takes out Cint1 (measured on four reference plates at the same corner) and combines
-Middlebrook's voltage and current ratios for a break between the op-amp output and Cint1. On
-the schematic with wire loads this gives 76.1 deg at typical against 76.2 deg from the Tian
-probe of benches/opamp1_loop.sp in phi2, with the same UGF within 0.1 MHz. The off reset switch
-stays in the op-amp's share, so below about 50 kHz the bench reports A beta instead. Only phi2
-is measured, because in phi1 no path leads from outside the block to the summing node. Phi2 is
-the phase with the smaller margin.
+Settling at slow, extracted, reads 0.27 % at -40 C and 0.18 % at 85 C. These two runs are the
+settling deck as signoff writes it for the slow corner, run in ngspice with the extracted
+netlist of the signed-off layout. The largest error is the rising step of span 0 with y = +1 in
+both cases, as on the schematic.
 
-The SENSE figure is the charge taken from 0 V to VREF divided by VREF, from five small-signal
-points, with every other net at its phi2 level and the sensor switch open.
+Planted fault
+-------------
+
+tests/faults/int1_sense_outer_strips.patch draws both sensor switches with SENSE on their two
+outer strips. Drain and source swap freely, so DRC and LVS stay clean, but SENSE gets about twice
+the drain diffusion. sense_capacitance then reads 10.9 to 11.3 fF against 8.7 to 8.9 fF
+(int1_sense, every corner, extracted), and the faults check of cdc_int1 catches it. Run by
+itself at slow, the same deck read 11.26 fF with the patch and 8.87 fF without it.
 
 Cost of extraction
 ------------------
@@ -153,49 +199,36 @@ Cost of extraction
    * - Quantity
      - Schematic
      - Extracted
-   * - devices (MOS, cap_cmim, rppd)
-     - 247 (153, 92, 2)
-     - 416 (262, 148, 6)
-   * - nodes
-     - 107
-     - 123
+   * - MOS, cap_cmim, rppd
+     - 154, 92, 2
+     - 265, 148, 3
    * - wiring capacitors
      - none
-     - 1142, 2138 fF in all (cdc_int1.wiring_fF)
-   * - wiring at SENSE
-     - 3 fF estimated
-     - 3.8 fF
-   * - wiring at TOP
-     - 40 fF estimated
-     - 178 fF, of which 88 fF to VSS and 88 fF to the array bottom plates
-   * - wiring at SUM
-     - 30 fF estimated
-     - 132 fF, of which 45 fF to V1
-   * - CPU time of the loop bench, one core
-     - 1.9 to 3.1 s
-     - 4.2 to 5.3 s
+     - 956, 1599 fF in all (cdc_int1.wiring_fF)
+   * - ngspice time of settling at slow, -40 C, one core
+     - 150 s
+     - 199 s
+   * - ngspice time of one conversion at typical, one core
+     - not measured here
+     - 1286 s
 
-The extracted netlist holds the dummies (56 shorted cap_cmim and 14 shorted MOS fingers), the
-units of every split device and four nodes between the segments of the 50 um bias resistor. The TOP
-coupling to the bottom plates adds about 1.05 fF to each unit, evenly, which the trim takes up.
-Times were taken on a shared machine, so they vary by about a factor of 1.5 between runs.
+The extracted netlist keeps the dummies (56 shorted cap_cmim on VSS and six shorted MOS
+fingers), every finger as a device, and RC as two halves of 25 um in series.
 
 When the sizes change
 ---------------------
 
-Sizes and counts are the ``size`` and ``switch`` arrays at the top of the script, and the device
-lists in ``opamp``, ``switches`` and ``array_logic`` follow the schematic. A change in the
-schematic needs the same change there, and LVS shows any that is missed.
+Plate sides and counts are the ``size`` array and the large-plate lists at the top of the
+script. Transistor sizes are written in the rows of ``opamp``, ``switches`` and the slices, as
+in the schematic. A change in the schematic needs the same change there, and LVS shows any
+that is missed.
 
-- M6 at the mirror's length and density is ``m6_w 120 m6_l 2 m6_units 12`` (5 um fingers). It
-  stays in the mirror row, with six units on either side. This builds clean in DRC.
-- Dummies or transmission gates on the summing-node and TOP switches are entries in the
-  ``switches`` lists. A clock port that a switch starts to use (X2_N, G_N) becomes a pin of the
-  switch block by itself and leaves the list of unused ports. A half-size dummy on X2_N builds
-  clean in DRC.
-- Different pull-downs in the arrays are the ``off_dn``, ``ref_dn`` and fixed entries of
-  ``switch``.
-- A start capacitor with other controls changes the Cs1 entries of ``switches``. Its plates stay
-  in the capacitor row.
+- A seventh offset bit with a coarse section is one more entry in the offset array's list of
+  large plates (its bottom-plate net, side and count), which adds its plates beside the fixed
+  part and its band line, and one more ``bit_slice`` call with the new code bit in
+  ``offset_array``. The fixed part's side in the same list sets 1.75 pF.
+- The switches are one table in ``switches``: kind, place, finger width and length, strips and
+  gate. Where an NMOS and a PMOS share an x, the NMOS strip's track must lie below the PMOS
+  strip's.
 - The SENSE figure must be rerun after any change to the sensor switches, because the junctions
-  alone take 6 fF of the 10 fF.
+  take more than half of the 10 fF.

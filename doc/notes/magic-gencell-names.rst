@@ -16,5 +16,5 @@ Fix
 ---
 
 The script calls the kit's generator procedures itself and names each cell from its model,
-width, length and finger count (for example sg13_lv_nmos_w5_l0p5_nf2), so two different
-devices can never share a cell.
+width, length, finger count and the side of its gate contacts (for example
+sg13_lv_nmos_w5_l0p5_nf8_topc0), so two different devices can never share a cell.

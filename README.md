@@ -59,9 +59,10 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 Every figure below is from the schematic (leaf cells netlisted from xschem, junction areas from
 the PDK's device models, estimated wire loads as cap_cpara), simulated in ngspice 45 by
 `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Nothing is extracted
-yet, and the real-number model is not built yet. The worst value over the row's corners is
-given, with the corner.
+1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The real-number model
+is not built yet. The worst value over the row's corners is given, with the corner. These
+figures predate the layout of integrator 1. The sign-off now simulates cdc_int1 from its
+extracted layout, whose figures are in the document "Layout of integrator 1".
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -122,4 +123,5 @@ CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
 | scripts/ | Yosys synthesis of the logic to sg13g2 standard cells |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
+| layout/ | Magic script of integrator 1, its SENSE bench and the picture script |
 | doc/ | design review, datasheet notes and one note for each design failure |
