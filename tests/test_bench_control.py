@@ -75,10 +75,43 @@ ibias 0 bias dc 5u
 vibp bias 0 0"""
 
 
-@pytest.mark.parametrize("bench, output", [("opamp1_loop.sp", "v1"), ("opamp2_loop.sp", "v2")])
+def block_circuit(beta_phi2, beta_phi1, a0=A0, target=0):
+    """The same amplifier closed inside a block by a 1 pF feedback capacitor, with capacitance
+    at its input node xint.sum that each phase switches in through a 1 S conductance, as the
+    drawn integrator 1 is. Its output resistance is small, so that the feedback capacitor
+    hardly loads the second pole."""
+    c1 = 1 / (2 * math.pi * 1e3 * POLE_HZ[0])
+    c2 = 1 / (2 * math.pi * 10 * POLE_HZ[1])
+    cp2, cp1 = (1e-12 * (1 / beta - 1) for beta in (beta_phi2, beta_phi1))
+    return f"""vtarget target 0 {target}
+vphase phase 0 dc 0
+e1 n1 0 xint.sum 0 {-a0}
+r1 n1 n2 1k
+c1 n2 0 {c1}
+e2 n3 0 n2 0 1
+r2 n3 v1 10
+c2 v1 0 {c2}
+cf v1 xint.sum 1p
+b2 xint.sum p2 i = v(xint.sum, p2)*(1 - v(phase))
+cp2 p2 0 {cp2}
+b1 xint.sum p1 i = v(xint.sum, p1)*v(phase)
+cp1 p1 0 {cp1}
+isum 0 xint.sum dc 0 ac 0
+iv1 0 v1 dc 0 ac 0
+vcint cint 0 dc 0 ac 1
+vcint_far cint_far 0 dc 0
+ccint cint cint_far 1p
+iamm 0 amm dc 150u
+vamm amm 0 0
+ibias 0 bias dc 5u
+vibp bias 0 0"""
+
+
+@pytest.mark.parametrize("bench, circuit", [("opamp1_loop.sp", block_circuit),
+                                            ("opamp2_loop.sp", lambda b2, b1: loop_circuit("v2", b2, b1))])
 @pytest.mark.parametrize("beta_phi2, beta_phi1", [(0.57, 0.97), (0.97, 0.57)])
-def test_loop_margin_of_a_known_loop(tmp_path, bench, output, beta_phi2, beta_phi1):
-    code, log = run(tmp_path, bench, loop_circuit(output, beta_phi2, beta_phi1))
+def test_loop_margin_of_a_known_loop(tmp_path, bench, circuit, beta_phi2, beta_phi1):
+    code, log = run(tmp_path, bench, circuit(beta_phi2, beta_phi1))
     assert code == 0, log
     assert figure(log, "pm_phi2_deg") == pytest.approx(margin(beta_phi2), abs=0.3)
     assert figure(log, "pm_phi1_deg") == pytest.approx(margin(beta_phi1), abs=0.3)
@@ -91,13 +124,16 @@ def test_loop_margin_of_a_known_loop(tmp_path, bench, output, beta_phi2, beta_ph
 
 
 def test_a_loop_that_never_crosses_gives_no_margin(tmp_path):
-    code, log = run(tmp_path, "opamp1_loop.sp", loop_circuit("v1", 0.57, 0.97, a0=0.5))
+    code, log = run(tmp_path, "opamp1_loop.sp", block_circuit(0.57, 0.97, a0=0.5))
+    assert code == 0, log
+    assert figure(log, "beta_phi2") == pytest.approx(0.57, rel=1e-3)
     assert figure(log, "pm_deg") is None and figure(log, "gain_db") is None
 
 
 def test_a_servo_off_target_gives_no_margin(tmp_path):
-    circuit = loop_circuit("v1", 0.57, 0.97).replace("vtarget target 0 0", "vtarget target 0 0.01")
-    code, log = run(tmp_path, "opamp1_loop.sp", circuit)
+    code, log = run(tmp_path, "opamp1_loop.sp", block_circuit(0.57, 0.97, target=0.01))
+    assert code == 0, log
+    assert figure(log, "pm_phi2_deg") == pytest.approx(margin(0.57), abs=0.3)
     assert figure(log, "pm_deg") is None
 
 
