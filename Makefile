@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert test clean
+.PHONY: all setup netlists logic convert crossings test clean
 
 SPAN ?= 0.5
 
@@ -51,6 +51,13 @@ build/.setup:
 # ONE CONVERSION
 convert: setup netlists logic
 	signoff sim signoff/cdc.toml conversion --corner typical --at span=$(SPAN) --at vdd=1.2 -j 1 --out build/convert
+
+# CORNER CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges
+JOBS ?= 2
+
+crossings: setup netlists logic
+	python3 scripts/crossings.py --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 test: setup netlists logic

@@ -32,9 +32,10 @@ Findings of the first review
      - blocking
      - The top plate of every branch sits at VSS before it reaches a summing node. The bit selects
        which phase drives the bottom plate to VREF (cdc_ref_array, C6 in cdc_int2_net).
-     - dac at every corner prints the lowest floating-plate voltage (row dac_plate_min, -0.1 V)
-       and the packet symmetry of both bits (row dac_symmetry, 0.1% of Cref VREF). The symmetry
-       row is not met and is listed in signoff/pending. The C6 branch has no bench yet.
+     - dac at every corner prints the packet symmetry of both bits (row dac_symmetry, 0.1% of
+       Cref VREF), which is met. plates measures the lowest voltage of TOP, of every bottom plate
+       of both arrays and of C6 in the running modulator (row dac_plate_min, -0.1 V). That row
+       is missed at every corner and listed in signoff/pending.
    * - R3
      - The op-amp gain row was budgeted as loop gain, and a bench with its loop broken at DC leaves
        V1 at a rail.
@@ -55,7 +56,7 @@ Findings of the first review
      - blocking
      - The control runs from its RTL in Icarus through d_cosim, with kit buffers at the analog side.
      - The conversion bench prints its analysis time (cpu_s); the CI time is recorded in the
-       README.
+       README. A conversion is still over its CPU budget (F12).
    * - R6
      - A one-pass trim from overloaded readings left 2.3 to 9.7% FS.
      - blocking
@@ -71,8 +72,8 @@ Findings of the first review
      - major
      - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
        still missing at the end of phi2.
-     - settling at slow, -40 and 85 C, spans 0 and 1 with a 3 pF base, both bits, prints the
-       missing charge in fF. Not yet covered: the reading with twice the sensor resistance.
+     - settling at slow, -40 and 85 C, spans 0 and 1 on the conversion's sensor, both bits,
+       prints the missing charge in fF. Not yet covered: the reading with twice the sensor resistance.
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
@@ -130,3 +131,279 @@ Cases of the second review
      - The servo holds V1 at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V, whatever Vstart is.
        Vstart is 0.6 VREF = 0.54 V, set by Cs1 = 0.6 Cint1 and Cs2 = 0.6 Cint2.
      - opamp1_swing.
+
+Repairs from the review of the first circuit
+--------------------------------------------
+
+The first circuit was reviewed against its own measurements. Each case below was measured on the
+schematic before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Op-amp 1's systematic offset moved with the corner (summing node -1.68 mV at fast,
+       +1.2 mV at slow), because the output device ran at another length and current density
+       than the mirror it copies. +16.6 fF a cycle at fast.
+     - major
+     - M3/M4 5 um / 1 um and M6 twelve of the same devices (60 um / 1 um), so M6 copies the
+       mirror exactly.
+     - int1_charge at every corner prints the offset part. It is now -3.0, -3.2 and -1.0 fF at
+       typical, slow and fast (table in the error budget).
+   * - F2
+     - Switch injection and the fixed capacitance at SENSE added +18 fF at typical and +29 fF
+       at fast.
+     - major
+     - Half-size NMOS dummies on the summing node and TOP made it worse by 1.7 fF and were not
+       kept. The injection comes from the PMOS precharge switch, narrowed from 6 to 4 um.
+     - int1_charge. The term is +15.2, +13.0 and +18.3 fF at typical, slow and fast, most of it
+       fixed capacitance at SENSE that the offset trim removes.
+   * - F3
+     - The start level followed op-amp 1's output floor in reset (V1 started at 0.541, 0.515 and
+       0.492 V at slow, typical and fast).
+     - major
+     - Cs1 waits at VSS and joins the summing node only in phi2 of cycle 0 (K2), and its bottom
+       plate steps with a delayed copy (S1D).
+     - int1_charge prints the start level, now 0.559, 0.537 and 0.522 V against 0.537 V. The
+       slow figure is 22 mV high, because the join ends with phi2 of the reset cycle.
+   * - F4
+     - Array pull-downs took the summing node to -145 mV, TOP to -190 mV and SENSE to -117 mV at
+       fast for y = +1, and off switches conducted at 85 C.
+     - major
+     - X2 rises with the delayed phase, so the sensor's packet and the array packets arrive
+       together, and the reset switches are two gates with a grounded middle node. Not met:
+       the dip is still -111 mV at the summing node and -146 mV at TOP.
+     - int1_charge prints the lowest voltages. dac_plate_min and int1_settling stay in
+       signoff/pending with their attempts (notes "Summing node 1 dipped below VSS in phi2" and
+       "Integrator 1 still settling at the end of phi2 after the summing-node dip").
+   * - F5
+     - dac_plate_min judged a stand-in with an ideal meter at TOP and no offset array.
+     - major
+     - The minima are measured in the running modulator.
+     - plates, spans 0 and 1, both bits, every corner. The row is missed (-0.18 to -0.195 V at
+       TOP, -0.26 to -0.28 V at C6) and pending.
+   * - F6
+     - dac_symmetry ended its window before X2 opened.
+     - minor
+     - The window closes 20 ns after X2 falls.
+     - dac at every corner. The row is met (0.0013% at fast, schematic).
+   * - F7
+     - bias_startup passed a dead bias (10 pA at slow with the start-up device removed).
+     - major
+     - Both outputs must end within 0.55 to 1.65 times their design current, loaded by the real
+       op-amps.
+     - bias_startup at every corner, and the fault bias_no_startup (start-up device removed),
+       which must fail bias_startup.
+   * - F8
+     - The logic power was averaged over cycles 33 to 48, partly inside the enable wait.
+     - major
+     - Analog and logic are averaged over cycles 0 to 127 of one frame, and the run fails unless
+       that frame starts where the RTL's wait puts it.
+     - power at typical. The whole-frame logic run stops with "timestep too small", so the
+       power row is pending. tests/test_power.py checks the frame arithmetic.
+   * - F9
+     - The settling bench used a 3 pF base and never applied the largest V1 step, and read
+       1.16% at fast 85 C.
+     - major
+     - The bench uses the conversion's sensor. The 1.16% was a 3 mV kick at the CLK edge read
+       into the extrapolation, and V1 is now read 2 ns before the edge.
+     - settling at slow; note "Settling error read from the clock edge at fast".
+   * - F10
+     - A checkout path with a capital letter ran the conversion with no logic and no error.
+     - blocking
+     - The compiled logic is copied into each run folder and named without a path. A run whose
+       logic would not load fails.
+     - tests/test_cosim.py.
+   * - F11
+     - m= on the bias mirrors gave each group one mismatch draw.
+     - major
+     - The mirror devices are repeated.
+     - The bias sheet, and the mismatch rows at slow.
+   * - F12
+     - One conversion took 16.6 minutes of one core and CI 69 minutes.
+     - major
+     - The enable wait is an RTL parameter (8 cycles), static pins are driven through
+       resistors, and solver settings are compared on a shortened run (note "Conversion run
+       time").
+     - The conversion prints cpu_s. The CI time is in the README.
+
+Review of the seventh offset bit
+--------------------------------
+
+The offset array cannot centre every sensor base of 1 to 3 pF with 0 to 1 pF of parasitic
+capacitance with six bits (error budget of the reading, section "Offset range"). A seventh bit
+that switches a coarse section into the array was reviewed against the specification before
+it is built, by arithmetic on the kit's capacitor model and the project's own figures. The
+review found the range claim sound and preferred a 1.71 pF fixed part with a 30-unit coarse
+section. It also found that the change cannot land before op-amp 1 gains loop bandwidth (O4),
+and before the trim searches on the half and the fine code (O12, O13). The bit is therefore not
+built, and offset_range_low_base stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Case
+     - Severity
+     - What must cover it
+     - Finding
+   * - O1
+     - The range must hold at wcs and bcs with unit mismatch and the fixed part's tolerance. With a
+       40-unit coarse section the halves give 1.924 to 5.032 and 3.897 to 7.006 pF at wcs, 1.576 to
+       4.129 and 3.197 to 5.750 pF at bcs, and overlap at every corner. The unit is 49.3 fF at wcs
+       and 40.5 fF at bcs, not 45 fF.
+     - major
+     - Analysis with the kit's unit value; array_steps printing both ends of both halves at slow
+       and fast.
+     - Holds. The low end binds, with under 2 steps of margin at wcs.
+   * - O2
+     - The specification names a 6-bit offset trim and gives no range for the parasitic
+       capacitance.
+     - major
+     - The supported Cbase + Cp range stated as the project's own figure, and the seventh bit
+       recorded as a departure with its arithmetic (O24).
+     - Open until the bit is built.
+   * - O3
+     - The proposed parts are not sized to the need: 1.35 pF more on TOP at every code, 0.75 pF of
+       it for high-end margin only.
+     - major
+     - Analysis.
+     - Size it as a 38-unit fixed part (1.71 pF) and a 30-unit coarse section (1.35 pF): 1.880 to
+       5.309 pF at every corner, TOP +0.86 pF.
+   * - O4
+     - The phi2 feedback factor falls from 0.5595 to 0.531 with the added TOP and to 0.502 with the
+       largest sensor, so int1_settling, which already misses, gets worse by an estimated 40 to
+       100%.
+     - blocking
+     - Settling at slow, -40 and 85 C with the largest sensor on the upper half, after a rework of
+       op-amp 1 for about 10% more loop bandwidth.
+     - Blocks the build until op-amp 1 is reworked.
+   * - O5
+     - The TOP switch pole moves down by 1.21 times, and the phi2 margin hardly moves.
+     - minor
+     - opamp1_loop at every corner with the largest sensor on the upper half.
+     - Low risk, measure after O4.
+   * - O6
+     - The op-amp offset term grows from 0.44 to 0.50% FS per mV, the reading budget from 1.28 to
+       about 1.35% FS.
+     - minor
+     - The error budget and the conversion's replica counts.
+     - Acceptable.
+   * - O7
+     - After trim the offset drift uses 0.15 to 0.17% FS against 0.15% left, and the cmim
+       temperature coefficient adds up to 0.048% FS.
+     - major
+     - A revised post-trim budget and the trim on the model at Cbase + Cp of 1 and 4 pF.
+     - Open at the largest sensor.
+   * - O8
+     - The word's weights are unchanged, and two codes in the overlap agree within about 2 codes of
+       D.
+     - minor
+     - The datasheet gives the Coff formula and the rule that picks the half.
+     - No conflict.
+   * - O9
+     - kT/C and op-amp noise grow by about 12%.
+     - minor
+     - The noise row on the model, once at the largest sensor.
+     - No risk to the row.
+   * - O10
+     - The gross packets grow (arrays x1.32, sensor up to 6 pF), and V1 already reaches Vstart -
+       0.29 V.
+     - major
+     - The charge bench at slow and fast with the largest sensor, spans 0 and 1, both bits.
+     - Not shown yet.
+   * - O11
+     - The y = +1 pull-down current grows to about 400 to 500 uA against about 420 uA that op-amp 1
+       supplies, on top of a plate dip that already misses.
+     - major
+     - The plate and charge benches at fast and slow with the largest sensor on the upper half.
+     - Open.
+   * - O12
+     - OFFSET[6:0] read as one number is not monotonic, so a search on it oscillates at the seam.
+     - major
+     - The trim searches on (half, fine code) and crosses halves at their ends, with unit tests at
+       the edges.
+     - Required with the trim.
+   * - O13
+     - A sensor far from the nominal code starts saturated, and the trim does not say how it moves
+       from there.
+     - major
+     - A bisection on the sign of saturated readings, unit tests from 1 and 4 pF sensors, and a
+       conversion after an overloaded frame.
+     - Required with the trim.
+   * - O14
+     - The seam step depends on the coarse section matching 30 or 40 units.
+     - minor
+     - A row for the coarse section against its unit count over 40 samples at slow, and extraction.
+     - Acceptable if built from units.
+   * - O15
+     - OFFSET[6] reaches every level from the array to the top and every bench.
+     - minor
+     - make netlists, the array count test and a check that no bench leaves the pin floating.
+     - Before the core is drawn.
+   * - O16
+     - A write of OFFSET in mid-frame corrupts that frame.
+     - minor
+     - The datasheet and the trim drop the first word after a write.
+     - No RTL change.
+   * - O17
+     - The model needs Coff(half, code), the whole TOP and the y = +1 charge on the upper half.
+     - major
+     - One transistor-against-model comparison with OFFSET[6] high.
+     - Required with the model.
+   * - O18
+     - Every locked bench runs with OFFSET[6] low, so a miswired coarse section passes.
+     - major
+     - The O14 row, trim cases at 1 and 4 pF and a planted fault in the coarse driver.
+     - Required.
+   * - O19
+     - The test engineer needs the code layout, the half rule, the overload start and the word
+       drop.
+     - minor
+     - The datasheet's trim section.
+     - Workable after O12 and O13.
+   * - O20
+     - The charge bench counts the op-amp offset only on selected plates, though every plate on TOP
+       takes it.
+     - minor
+     - Count the whole TOP.
+     - A bench defect, to be mended with the change.
+   * - O21
+     - The offset array's MIM area grows by 540 um2 with the sizing of O3.
+     - minor
+     - The core's area.
+     - Acceptable.
+   * - O22
+     - Power grows by under 1 uW.
+     - minor
+     - The power row.
+     - No effect.
+   * - O23
+     - CI is over its time budget.
+     - minor
+     - The new transistor cases as make targets, only the array row in CI.
+     - Keep them out of CI.
+   * - O24
+     - A 6-bit array re-centred at 1.75 pF covers 0.92 to 3.13 pF but not a 3 pF base with 0.5 pF
+       of parasitic.
+     - major
+     - Analysis.
+     - Rejected.
+   * - O25
+     - A larger reference array would widen the range but gives 0.44 fF a code against the
+       specification's 0.3 fF steps.
+     - major
+     - Analysis.
+     - Rejected.
+   * - O26
+     - A plain 7-bit binary array puts 7.4 pF on TOP.
+     - major
+     - Analysis.
+     - Rejected.

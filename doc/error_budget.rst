@@ -60,8 +60,8 @@ Results
 -------
 
 All figures are from the schematic at span 0 with nominal codes (OFFSET 29, GAIN 7), from the
-charge bench in run folder /work/runs/a/charge (before_CORNER_s0 for the landed circuit,
-after_CORNER_s0 for this one). Positive figures read high.
+charge bench run once at each corner on the circuit before the fixes and once on the present
+one. Positive figures read high.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,8 @@ The lowest node voltages in cycles 1 to 7 (y = +1, span 0) are listed below in m
      - -146
      - -98
 
-Conversions (schematic, conversion bench, run folders under /work/runs/a/conv) read as follows.
-The figures before are those of the landed results table.
+Conversions (schematic, `signoff sim signoff/cdc.toml conversion` at the corner and span given)
+read as follows. The figures before are those of the earlier results table.
 
 .. list-table::
    :header-rows: 1
@@ -206,32 +206,26 @@ The figures before are those of the landed results table.
    * - Corner, span
      - Before, % FS
      - After, % FS
-     - Run
      - CPU time, s
    * - typical, 0
      - 1.52
      - 0.77
-     - v2_typical_s0
      - 1120
    * - typical, 1
      - 1.11
      - 0.47
-     - v2_typical_s1
      - 1791
    * - slow, 0
      - 1.30
      - 0.97
-     - v2_slow_s0
      - 2006
    * - fast, 0
      - 3.60
      - 1.19
-     - v2_fast_s0
      - 1592
    * - fast, 1
      - 2.75
      - 0.76
-     - v2_fast_s1
      - 1691
 
 The runs at slow and fast each stopped once with "timestep too small" and finished on the second
@@ -258,7 +252,7 @@ What is left
   not give.
 - The op-amp change costs bandwidth. The phi2 loop of op-amp 1 crosses 0 dB at 15.4 MHz at slow
   instead of 17.3 MHz, and int1_settling at slow now reads 0.121% at -40 C and 0.128% at 85 C
-  against the 0.1% row (run /work/runs/a/rows/settling_slow). With the landed op-amp and every
+  against the 0.1% row (settling bench at slow). With the landed op-amp and every
   other change the same bench reads 0.056% at 85 C, so the cause is the op-amp. A smaller Cc
   (17 um) gave 33 deg of phase margin in phi1 at fast, and Cc 19 um with Rz 7 um left exactly
   55 deg, so neither was kept.
@@ -288,7 +282,11 @@ The smallest change is a seventh offset bit that switches a coarse section into 
 propose a fixed part of 1.75 pF, the 6-bit binary part unchanged (45 fF steps) and a coarse
 section of 1.8 pF on the new bit. The two halves then give 1.75 to 4.585 pF and 3.55 to
 6.385 pF nominal, which overlap by 1.0 pF. At wcs they start at 1.925 pF and at bcs they reach
-5.75 pF, so every Coff from 2.0 to 5.0 pF is reached with 45 fF steps at every corner. The MIM
-area grows by 1.35 pF, the nominal code for the bench sensor (3.5 pF) becomes 39 on the lower
-half, and the change adds a pin and a trim bit. It has not been built, because it changes the
-architecture and is reviewed first.
+5.75 pF, so every Coff from 2.0 to 5.0 pF is reached at every corner, with unit steps of 49.3 fF
+at wcs and 40.5 fF at bcs. The change adds a pin and a trim bit.
+
+The design review of this change (section "Review of the seventh offset bit") prefers a 1.71 pF
+fixed part with a 30-unit coarse section (1.35 pF), which covers 1.88 to 5.31 pF at every corner
+and adds 0.86 pF to TOP. Every pF on TOP lowers the phi2 feedback factor, and int1_settling
+already misses, so the bit waits for a faster op-amp 1 and for a trim that searches on the half
+and the fine code apart. It is not built.
