@@ -20,19 +20,24 @@ CORNER_TEXT = {
 ROW = re.compile(r"^row (\w+), (met|missed) on the \w+: (\S+)\s*(.*?)\s*\((at (?:least|most) [^)]*)\) at (\S+)")
 
 
-def run(bench, corner, out):
-    folder = out / f"{bench}_{corner}"
-    command = ["signoff", "sim", "sweeps/crossings.toml", bench, "--corner", corner,
-               "-j", "1", "--out", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+def run(bench, corner, out, reuse=False):
+    log = out / f"{bench}_{corner}.log"
+    if reuse:
+        text, code = log.read_text(), 0
+    else:
+        folder = out / f"{bench}_{corner}"
+        command = ["signoff", "sim", "sweeps/crossings.toml", bench, "--corner", corner,
+                   "-j", "1", "--out", str(folder)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        text, code = result.stdout + result.stderr, result.returncode
+        log.write_text(text)
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = ROW.match(line)
         if match:
             name, verdict, figure, unit, limit, _ = match.groups()
             rows.setdefault(name, []).append((verdict, float(figure), unit, limit))
-    return bench, corner, result.returncode, rows
+    return bench, corner, code, rows
 
 
 def cell(entries):
@@ -48,6 +53,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -55,7 +61,7 @@ def main():
     jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for bench, corner, code, rows in pool.map(lambda job: run(*job, out), jobs):
+        for bench, corner, code, rows in pool.map(lambda job: run(*job, out, args.reuse), jobs):
             results[bench, corner] = (code, rows)
             print(f"{bench} {corner}: exit {code}, rows {sorted(rows)}", flush=True)
 
@@ -79,7 +85,9 @@ def main():
              "   * - Corner", "     - Process, supply, temperature, passives"]
     for corner in CORNERS:
         lines += [f"   * - {corner}", f"     - {CORNER_TEXT[corner]}"]
-    lines += ["", "A figure is the worst over the bench's cases at that corner.", "",
+    lines += ["", "A figure is the worst over the bench's cases at that corner. The settling bench runs",
+              "at -40 and 85 C at every corner, as its row asks, so its slow and slow_hot figures",
+              "are the same case.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Row (bench, limit)"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for name in names:
