@@ -8,9 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert crossings test clean
+.PHONY: all setup netlists logic convert crossings mismatch review-cases test clean
 
 SPAN ?= 0.5
+comma := ,
 
 RTL := rtl/cdc_ctrl.sv rtl/cdc_decim.sv rtl/cdc_logic.sv
 
@@ -58,6 +59,25 @@ JOBS ?= 2
 
 crossings: setup netlists logic
 	python3 scripts/crossings.py --jobs $(JOBS)
+
+# MISMATCH
+# Outside CI: the comparator's offset over 40 samples, and the conversion on 8 mismatch samples
+# at slow, spans 0 and 1
+mismatch: setup netlists logic
+	signoff sim signoff/cdc.toml comparator_offset --corner slow --samples 40 -j $(JOBS) --out build/mismatch/comparator
+	signoff sim signoff/cdc.toml conversion --corner slow --samples 8 --at span=0,1 -j $(JOBS) --out build/mismatch/conversion
+
+# REVIEW CASES
+# Outside CI: two back-to-back frames (R1), twice the sensor resistance (R8) and 20 fF more at
+# SENSE (R9), each against the plain conversion at typical
+REVIEW_CASES := plain:span=1 frames:span=0.5,frames=2 rsense:span=1,rsense=2k cextra:span=1,cextra=20f
+
+review-cases: $(foreach case,$(REVIEW_CASES),review-$(word 1,$(subst :, ,$(case))))
+
+review-%: setup netlists logic
+	signoff sim signoff/cdc.toml conversion --corner typical \
+	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
+	    -j 1 --out build/review/$*
 
 # TESTS AND SIGN-OFF
 test: setup netlists logic
