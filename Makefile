@@ -8,9 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert readings-schematic test clean
+.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases test clean
 
 SPAN ?= 0.5
+comma := ,
 
 RTL := rtl/cdc_ctrl.sv rtl/cdc_decim.sv rtl/cdc_logic.sv
 
@@ -49,7 +50,7 @@ build/.setup:
 	@touch $@
 
 # ONE CONVERSION
-convert: setup netlists logic
+convert: setup netlists logic layout
 	signoff sim signoff/cdc.toml conversion --corner typical --at span=$(SPAN) --at vdd=1.2 -j 1 --out build/convert
 
 # READINGS ON THE SCHEMATIC
@@ -61,6 +62,32 @@ READINGS_JOBS ?= 3
 readings-schematic: setup netlists logic layout
 	signoff sim signoff/cdc.toml $(READINGS_BENCH) --corner typical,slow,fast --schematic \
 	    -j $(READINGS_JOBS) --out build/readings-schematic/$(READINGS_BENCH)
+
+# CORNER CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges
+JOBS ?= 2
+
+crossings: setup netlists logic layout
+	python3 scripts/crossings.py --jobs $(JOBS)
+
+# MISMATCH
+# Outside CI: the comparator's offset over 40 samples, and the conversion on 8 mismatch samples
+# at slow, spans 0 and 1
+mismatch: setup netlists logic layout
+	signoff sim signoff/cdc.toml comparator_offset --corner slow --samples 40 -j $(JOBS) --out build/mismatch/comparator
+	signoff sim signoff/cdc.toml conversion --corner slow --samples 8 --at span=0,1 -j $(JOBS) --out build/mismatch/conversion
+
+# REVIEW CASES
+# Outside CI: two back-to-back frames (R1), twice the sensor resistance (R8) and 20 fF more at
+# SENSE (R9), each against the plain conversion at typical
+REVIEW_CASES := plain:span=1 frames:span=0.5,frames=2 rsense:span=1,rsense=2k cextra:span=1,cextra=20f
+
+review-cases: $(foreach case,$(REVIEW_CASES),review-$(word 1,$(subst :, ,$(case))))
+
+review-%: setup netlists logic layout
+	signoff sim signoff/cdc.toml conversion --corner typical \
+	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
+	    -j 1 --out build/review/$*
 
 # TESTS AND SIGN-OFF
 test: setup netlists logic
