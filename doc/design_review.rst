@@ -40,11 +40,13 @@ Findings of the first review
      - The op-amp gain row was budgeted as loop gain, and a bench with its loop broken at DC leaves
        V1 at a rail.
      - blocking
-     - The row is the op-amp's open-loop gain at V1 = Vstart, measured with a Tian probe that keeps
-       both loads and a DC servo that holds V1.
-     - opamp1_loop at every corner. The same bench with an ideal 60 dB amplifier in place of
-       op-amp 1 read 54.93 dB of loop gain in phi2 with beta = 0.5595 (60 + 20 log beta =
-       54.96 dB), run once at typical outside CI.
+     - The row is the op-amp's open-loop gain at V1 = Vstart with both loads and a DC servo that
+       holds V1. Since integrator 1 is drawn, the bench drives current into its summing node and
+       into V1 and takes the loop gain from the admittance at both nodes.
+     - opamp1_loop at every corner. With a Tian probe the bench and an ideal 60 dB amplifier in
+       place of op-amp 1 read 54.93 dB of loop gain in phi2 with beta = 0.5595 (60 + 20 log beta
+       = 54.96 dB), run once at typical outside CI. The present bench reads the margin of a known
+       two-pole loop within 0.3 deg in both phases (tests/test_bench_control.py).
    * - R4
      - Phase margin set in phi1 leaves about 39 deg in phi2.
      - blocking
