@@ -111,15 +111,16 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 set num_threads=1
 * SOLVER
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
-* xtrtol keeps the default of 7. The conversion command retries a run that stops with
-* 'timestep too small' with trtol 1. Trapezoidal integration was 1.2 times faster but
-* stopped in a frame cycle at typical (note "Conversion run time").
+* xtrtol keeps the default of 7. Trapezoidal integration at reltol 3e-4 lands closer to a
+* tight gear run than gear at 1e-4 does, in half the time. The conversion command
+* retries a run that stops with 'timestep too small' with gear (note "Conversion run
+* time").
 set xtrtol=7
-option method=gear reltol=1e-4
+option method=trap reltol=3e-4
 save clk bit park2
 save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
-tran 2n $&t_stop
+tran 5n $&t_stop
 
 * kit capacitances, charge over the VREF step
 meas tran q_cx integ i(vcx_meas) from=0.55u to=0.75u

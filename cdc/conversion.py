@@ -100,10 +100,12 @@ DECK_FIGURES = ["cx_ff", "cp_ff", "coff_ff", "cref_ff", "v1_max", "v1_min", "v2_
 OPTIONS = {"frames": "SIGNOFF_FRAMES", "cextra": "SIGNOFF_CEXTRA", "rsense": "SIGNOFF_RSENSE"}
 
 # A run that stops with 'timestep too small' stops at the same point whenever it is rerun
-# with the same settings, so the retry changes the step control: the XSPICE default trtol
-# of 1, which is slower. A looser reltol and the trapezoidal method are no retry, because
-# runs stopped with each of them too.
-SOLVERS = [{}, {"set xtrtol=7": "* trtol left at 1"}]
+# with the same settings, so each retry changes the method or the step control: gear at
+# reltol 1e-4 with a 2 ns step limit, then also the XSPICE default trtol of 1. Both are
+# slower.
+GEAR = {"option method=trap reltol=3e-4": "option method=gear reltol=1e-4",
+        "tran 5n $&t_stop": "tran 2n $&t_stop"}
+SOLVERS = [{}, GEAR, {**GEAR, "set xtrtol=7": "* trtol left at 1"}]
 
 
 def simulate(folder, header, netlist, span, options=None):

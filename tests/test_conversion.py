@@ -145,19 +145,25 @@ def test_a_stopped_run_is_retried_with_other_settings(tmp_path, monkeypatch):
     monkeypatch.setattr(conversion.bench, "simulate", run)
     monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
     assert conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5) == ("log", 2)
-    assert "set xtrtol=7" in decks[0] and "set xtrtol=7" not in decks[1]
-    assert all("option method=gear reltol=1e-4" in deck for deck in decks)
+    assert "option method=trap reltol=3e-4" in decks[0] and "tran 5n $&t_stop" in decks[0]
+    assert "option method=gear reltol=1e-4" in decks[1] and "tran 2n $&t_stop" in decks[1]
+    assert all("set xtrtol=7" in deck for deck in decks)
     assert all(f".param wait={logic.wait_cycles()}" in deck for deck in decks)
 
 
 def test_every_rung_stopping_fails(tmp_path, monkeypatch):
+    decks = []
+
     def run(text, folder, name):
+        decks.append(text)
         raise conversion.bench.Stopped("timestep too small")
 
     monkeypatch.setattr(conversion.bench, "simulate", run)
     monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
     with pytest.raises(ValueError, match="every solver setting"):
         conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5)
+    assert len(decks) == 3
+    assert "* trtol left at 1" in decks[2] and "option method=gear reltol=1e-4" in decks[2]
 
 
 def test_bench_options_from_the_environment():
