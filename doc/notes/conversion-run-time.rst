@@ -1,90 +1,285 @@
 Conversion run time
 ===================
 
-One conversion at typical took 1090 s of one core on the landed bench (gear, reltol = 1e-4, a
-32-cycle enable wait, 33 us of transient). The CPU budget is 6 minutes.
+One conversion on transistors simulates 28 us (the supply ramp and reset, the 8-cycle enable
+wait and one frame of 128 cycles) with the control logic in Icarus. Its CPU budget is 6 minutes
+of one core. With gear integration at reltol = 1e-4 and a 2 ns step limit a conversion at
+typical and span 0.5 took 896 s. The conversions of the error budget took 1120 to 2006 s, most of
+them because they stopped once with "timestep too small" and were run again.
 
-Cause
------
+Where the time goes
+-------------------
 
-- About half of all timepoints are steps under 20 ps. In a run at typical they come in bursts
-  within 6 ns of each CLK edge, about 180 steps at each edge out of 490 in a cycle, where the
-  clock generator switches its phases. The rest is mostly the 2 ns step limit.
-- The enable wait was a quarter of the simulated time.
+We ran private copies of the conversion bench cut to 3.5 us at typical (span 0.5, schematic)
+and counted the accepted timepoints around each CLK edge.
 
-Fix
----
+- A frame cycle took about 640 timepoints, and 370 of them were steps under 20 ps. They came in
+  three bursts of 50 to 90 steps after each CLK edge, 0 to 1 ns, 2 to 3 ns and 4 to 5 ns after
+  it. These are the edges of P2, of P2D and P1, and of P1D after a rising edge, and the mirror
+  sequence after a falling one. The rest were the quiet halves of the cycle at the step limit.
+- About a quarter of all trial timepoints were rejected by the truncation-error test. A higher
+  Newton iteration limit (itl4 = 40) rejected exactly as many, so they are not convergence
+  failures.
+- Both op-amps replaced by linear transconductors gave the same number of steps at each edge.
+- The clock generator replaced by ideal phases with the same edge times and edge rates cut the
+  steps at each edge from about 270 to 170 and the CPU time from 128 to 59 s. Among the steps
+  under 20 ps, an internal node of the clock generator or one of its outputs was the fastest
+  moving node in about half, the comparator in a tenth and the trim arrays in a tenth.
+- Each CLK edge brings two breakpoints, the corners of the 1 ns ramp of the bench's clock source.
+  The first cuts the step to 100 ps ahead of the burst. The second falls inside the burst, cuts
+  the step to under 1 ps and resets the order, which costs about four steps. The bridges and the
+  co-simulated logic bring no breakpoint except when PARK1 or PARK2 changes, four times a frame.
 
-- The enable wait is a parameter of the RTL (``WAIT_CYCLES``), now 8 cycles (1.56 us). The bias
-  and both op-amp supply currents are within 2% of their final values 0.17 us after the supply
-  ramp or EN at slow (``bias_startup``, ``amp_settle_us``), and the row
-  ``enable_wait_startup`` holds that to half the wait at every corner.
-- RST_N, EN and START reach the logic through 1 kOhm from the bench rail instead of kit
-  buffers. CLK, BIT and the park signals keep their kit cells.
-- One conversion at typical now takes 896 s with gear (run ``conversion``, span 0.5, schematic).
-  This is still over the budget.
+The bursts therefore come partly from the switch network's answer to each phase edge, which an
+ideal clock keeps, and partly from the sequential stages of the clock generator and its 146
+transistors, which are evaluated at every Newton iteration whether they switch or not.
 
-Solver settings
----------------
+Changes
+-------
 
-Each setting was compared once with the bench's own (gear, reltol = 1e-4, xtrtol = 7) on a run
-cut to 12 us at typical, span 0.5, which holds the 8-cycle wait and 48 frame cycles. The bits
-and V1 at the end of each cycle after the reset were compared.
+- The clock generator has 96 transistors instead of 146. Each phase driver now takes the first
+  inverter after its NOR, the RC delay hangs on that inverter, the NORs take the delayed phases
+  straight from their drivers, and the gating gates drive their finals directly. The RC resistor
+  grew from 31 to 35 um to keep the non-overlap gap. On the cut run at typical this gave 7% fewer
+  timepoints and 7% fewer Newton iterations, each about 8% cheaper.
+- The conversion bench integrates with the trapezoidal method at reltol = 3e-4 and a 5 ns step
+  limit. trtol stays at 7. A run that stops with "timestep too small" is run again with gear at
+  reltol = 1e-4 and a 2 ns step limit, then also with trtol = 1, and the number of attempts is
+  printed.
+
+The clock generator rows hold on the schematic (run ``clockgen``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - gap_ns, 146 transistors
+     - 2.22
+     - 3.33
+     - 1.67
+   * - gap_ns, 96 transistors
+     - 2.33
+     - 3.44
+     - 1.77
+   * - phase_ns, 146 transistors
+     - 95.34
+     - 94.14
+     - 95.91
+   * - phase_ns, 96 transistors
+     - 95.24
+     - 94.06
+     - 95.82
+   * - p1d_delay_min_ns, 96 transistors
+     - 1.99
+     - 2.87
+     - 1.54
+   * - edge_ns, 96 transistors
+     - 0.41
+     - 0.57
+     - 0.32
+   * - power_uw, 96 transistors
+     - 32.7
+     - 25.2
+     - 42.5
+
+The delayed phases come about 0.25 ns later than before, and the slowest output edge is now
+P1D_N or P2D_N at 0.57 ns at slow, which the 5 um final drives from the restoring inverter.
+dac_symmetry reads 0.034, 0.037 and 0.001% at typical, slow and fast (run ``dac``), against
+0.044, 0.053 and 0.001% before.
+
+Solver settings
+---------------
+
+Each setting was run once on the conversion bench cut to 12 us at typical, span 0.5, schematic,
+which holds the supply ramp, the 8-cycle wait and 47 frame cycles. The bits at the falling CLK
+edges and V1 2 ns before each rising edge (the end of phi2) were compared with the bench's
+former settings on the same clock generator. V1 is given up to the first bit that differs. CPU
+times were taken on a shared machine and carry about 15% of load noise, so the Newton iterations
+are the better measure of cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock generator, method, reltol, step limit, trtol
      - CPU (s)
      - Timepoints
-     - Bits
+     - Newton iterations
+     - First differing bit
      - Largest V1 difference (mV)
-   * - gear, reltol = 1e-4, xtrtol = 7
-     - 411
-     - 39132
+   * - 146, gear, 1e-4, 2 ns, 7 (former)
+     - 452
+     - 39199
+     - 199088
      - reference
      - reference
-   * - kit buffers kept on RST_N, EN and START
-     - 398
-     - 39172
-     - same
-     - 0.013
-   * - trap
-     - 344
-     - 29391
-     - same
-     - 0.052
-   * - trap, step limit 5 ns
-     - 332
-     - 27315
-     - same
-     - 0.031
-   * - trap, step limit 5 ns, xtrtol = 15
-     - 290
-     - 20428
-     - same
+   * - 146, gear, 1e-4, 2 ns, 2
+     - 586
+     - 58370
+     - 270956
+     - cycle 45
      - 0.024
-   * - trap, step limit 5 ns, xtrtol = 40
+   * - 146, gear, 1e-3, 2 ns, 7
+     - 275
+     - 18327
+     - 125465
+     - cycle 29
+     - 0.031
+   * - 146, gear, 1e-4, 2 ns, 15
+     - stopped at 11.52 us
+     -
+     -
+     - cycle 29
+     - 0.010
+   * - 146, trap, 1e-4, 2 ns, 7
+     - 374
+     - 29436
+     - 164287
+     - cycle 45
+     - 0.028
+   * - 146, trap, 1e-4, 5 ns, 7
+     - 305
+     - 27637
+     - 160506
+     - cycle 45
+     - 0.028
+   * - 146, trap, 1e-4, 5 ns, 15
+     - stopped at 5.96 us
+     -
+     -
+     -
+     -
+   * - 96, gear, 1e-4, 2 ns, 7 (former)
+     - 308
+     - 36464
+     - 184462
+     - reference
+     - reference
+   * - 96, trap, 1e-4, 5 ns, 7
+     - 284
+     - 25723
+     - 140603
+     - cycle 45
+     - 0.035
+   * - 96, trap, 3e-4, 5 ns, 7 (kept)
+     - 228
+     - 16811
+     - 103102
+     - cycle 45
+     - 0.049
+   * - 96, trap, 1e-3, 5 ns, 7
      - stopped at 1.47 us
      -
      -
      -
-   * - trap, step limit 5 ns, xtrtol = 15, reltol = 3e-4
-     - stopped at 1.08 us
-     -
-     -
      -
 
-Every setting that ran kept the bits and V1 well within 0.2 mV. We kept gear, because trap
-stopped with "timestep too small" in both full conversions that tried it at typical (span 0.5 at
-16.3 us, 2.3 ns after a rising CLK edge, and span 1), and xtrtol = 15 stopped at fast during the
-supply ramp. Removing the kit buffers from the static pins gave no measurable gain.
+Gear at trtol 15 also stopped at fast, at 8.20 us, on the same cut run.
+
+No setting kept every bit of the former one, and neither did the tighter gear run at trtol = 2.
+V1 agreed within 0.05 mV in every run, but V2 drifts apart by 0.01 to 0.08 mV in each cycle,
+and in frame cycle 29 and 45 of this run V2 passes within 0.5 and 0.8 mV of the comparator
+threshold. The former setting is itself off by about 0.02 mV a cycle in V2 against the tighter
+gear run, which flips the bit of cycle 45. We therefore also compared each run with the tighter
+one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Against gear, 1e-4, 2 ns, trtol 2 (146 transistors)
+     - First differing bit
+     - Largest V1 difference (mV)
+     - Largest V2 difference (mV)
+   * - gear, 1e-4, 2 ns, 7 (former)
+     - cycle 45
+     - 0.024
+     - 0.83
+   * - gear, 1e-3, 2 ns, 7
+     - cycle 29
+     - 0.033
+     - 2.84
+   * - trap, 1e-4, 2 ns, 7
+     - none in 47
+     - 0.052
+     - 0.36
+   * - trap, 1e-4, 5 ns, 7
+     - none in 47
+     - 0.021
+     - 0.18
+
+With 96 transistors, trap at reltol = 3e-4 kept every bit of trap at 1e-4 (V1 within 0.015 mV,
+V2 within 0.05 mV). Trapezoidal integration is thus closer to the tight run than the former gear
+setting, at reltol 3e-4 as at 1e-4, and reltol = 1e-3 is where it stops.
+
+Stops
+-----
+
+The stops with trtol = 15 and with reltol = 1e-3 came after the step had grown to 0.2 to 0.5 ns
+on a slow ramp just before a regenerative edge, the restoring inverter after the RC delay of P2D
+at typical and the bench's clock inverter at fast. The next step then failed down to the minimum
+step. A Newton limit of itl4 = 100 stopped at the same time in both cases.
+
+Full conversions
+----------------
+
+Run ``conversion``, span 0.5, schematic, 96 transistors, trap at reltol = 3e-4 with a 5 ns step
+limit, at the corner's supply and at 1.0 V. CPU time is ngspice's analysis time, with three
+conversions run at once. The timepoints are the accepted ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU (s)
+     - Timepoints
+     - Attempts
+     - D
+     - error_pct (% FS)
+   * - typical
+     - 388
+     - 39585
+     - 1
+     - 4162
+     - 0.56
+   * - slow
+     - 372
+     - 37983
+     - 1
+     - 4193
+     - 0.83
+   * - fast
+     - 431
+     - 39021
+     - 1
+     - 4181
+     - 0.98
+   * - typical, 1.0 V
+     - 377
+     - 37387
+     - 1
+     - 4146
+     - 0.44
+   * - slow, 1.0 V
+     - 394
+     - 38038
+     - 1
+     - 4183
+     - 0.80
+   * - fast, 1.0 V
+     - 379
+     - 36389
+     - 1
+     - 4149
+     - 0.54
 
 What is left
 ------------
 
-The remaining factor of 2.5 lies in the bursts at the clock edges. A private copy of the clock
-generator with 2 fF on each of its 57 internal nets kept the same number of timepoints (39809)
-and time (379 s), so the bursts do not come from its small internal nets alone. Trapezoidal
-integration would give a factor of 1.2 once the stop in the frame cycle is understood. The plate
-bench stopped with trap at fast too and runs gear.
+- A conversion at typical takes 388 s, still above the 360 s budget, where the former setting took
+  896 s. None of the six conversions stopped.
+- Spans 0 and 1 were not run with these settings.
+- A larger trtol or a reltol of 1e-3 would be faster but stops. The way past the stops is a
+  smaller step ahead of the regenerative edges, which ngspice gives only through the global step
+  limit.

@@ -23,7 +23,7 @@ The main cause was the comparator, strobed with no input whenever the integrator
 "Comparator balanced on its metastable point"), and its threshold now sits 10 mV off the start
 level.
 
-The conversion bench runs gear with reltol = 1e-4, which is known to help with such stops here,
-and keeps trtol at 7. The conversion command reruns a stopped run with trtol = 1, then with
-reltol = 3e-4, and prints the number of attempts as the figure attempts. A run that stops three
-times fails.
+The conversion bench keeps trtol at 7 and now runs the trapezoidal method at reltol = 3e-4 with
+a 5 ns step limit (note "Conversion run time"). The conversion command reruns a stopped run with
+gear at reltol = 1e-4 and a 2 ns step limit, then also with trtol = 1, and prints the number of
+attempts as the figure attempts. A run that stops three times fails.
