@@ -88,7 +88,10 @@ The clock generator rows hold on the schematic (run ``clockgen``).
 The delayed phases come about 0.25 ns later than before, and the slowest output edge is now
 P1D_N or P2D_N at 0.57 ns at slow, which the 5 um final drives from the restoring inverter.
 dac_symmetry reads 0.034, 0.037 and 0.001% at typical, slow and fast (run ``dac``), against
-0.044, 0.053 and 0.001% before.
+0.044, 0.053 and 0.001% before. int1_settling at slow (run ``settling``) reads 0.306% at -40 C and
+0.159% at 85 C, against 0.278% and 0.153% with 146 transistors on the same tree. Both miss the
+0.1% row either way, and the later delayed phases add about 0.7 fF of missing charge at -40 C.
+The plate bench was not run.
 
 Solver settings
 ---------------
@@ -180,8 +183,8 @@ Gear at trtol 15 also stopped at fast, at 8.20 us, on the same cut run.
 
 No setting kept every bit of the former one, and neither did the tighter gear run at trtol = 2.
 V1 agreed within 0.05 mV in every run, but V2 drifts apart by 0.01 to 0.08 mV in each cycle,
-and in frame cycle 29 and 45 of this run V2 passes within 0.5 and 0.8 mV of the comparator
-threshold. The former setting is itself off by about 0.02 mV a cycle in V2 against the tighter
+and in frame cycles 29 and 45 of this run V2 passes within about 0.5 and 0.8 mV of the
+comparator threshold. The former setting is itself off by about 0.02 mV a cycle in V2 against the tighter
 gear run, which flips the bit of cycle 45. We therefore also compared each run with the tighter
 one.
 
@@ -210,8 +213,8 @@ one.
      - 0.18
 
 With 96 transistors, trap at reltol = 3e-4 kept every bit of trap at 1e-4 (V1 within 0.015 mV,
-V2 within 0.05 mV). Trapezoidal integration is thus closer to the tight run than the former gear
-setting, at reltol 3e-4 as at 1e-4, and reltol = 1e-3 is where it stops.
+V2 within 0.05 mV). Trapezoidal integration at 1e-4 is thus closer to the tight run than the former gear setting,
+at 3e-4 it stays within 0.05 mV of its result at 1e-4, and at 1e-3 it stops.
 
 Stops
 -----
