@@ -85,7 +85,7 @@ REVIEW_CASES := plain:span=1 frames:span=0.5,frames=2 rsense:span=1,rsense=2k ce
 review-cases: $(foreach case,$(REVIEW_CASES),review-$(word 1,$(subst :, ,$(case))))
 
 review-%: setup netlists logic layout
-	signoff sim signoff/cdc.toml conversion --corner typical \
+	signoff sim signoff/cdc.toml conversion --corner typical --at vdd=1.2 \
 	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
 	    -j 1 --out build/review/$*
 
