@@ -75,7 +75,7 @@ crossings: setup netlists logic layout
 # at slow, spans 0 and 1
 mismatch: setup netlists logic layout
 	signoff sim signoff/cdc.toml comparator_offset --corner slow --samples 40 -j $(JOBS) --out build/mismatch/comparator
-	signoff sim signoff/cdc.toml conversion --corner slow --samples 8 --at span=0,1 -j $(JOBS) --out build/mismatch/conversion
+	signoff sim signoff/cdc.toml conversion --corner slow --samples 8 --at span=0,1 --at vdd=1.08 -j $(JOBS) --out build/mismatch/conversion
 
 # REVIEW CASES
 # Outside CI: two back-to-back frames (R1), twice the sensor resistance (R8) and 20 fF more at

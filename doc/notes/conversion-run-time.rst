@@ -286,3 +286,9 @@ What is left
 - A larger trtol or a reltol of 1e-3 would be faster but stops. The way past the stops is a
   smaller step ahead of the regenerative edges, which ngspice gives only through the global step
   limit.
+- The bench's clock inverter is one of the places where the runs stop. With 0.3 ns of RC
+  between the clock source and that inverter, trap at reltol = 1e-3 ran a whole conversion at
+  typical, 1.0 V, span 1 in 358 s of analysis time on a loaded machine, against 578 s for the
+  bench's setting in the same batch. Its word was 7218 against 7220, and its bits differed from
+  the second frame cycle on, so it was not kept. The same RC with the bench's own setting kept
+  every bit and saved about 5%.
