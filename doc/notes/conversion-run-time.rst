@@ -291,4 +291,4 @@ What is left
   typical, 1.0 V, span 1 in 358 s of analysis time on a loaded machine, against 578 s for the
   bench's setting in the same batch. Its word was 7218 against 7220, and its bits differed from
   the second frame cycle on, so it was not kept. The same RC with the bench's own setting kept
-  every bit and saved about 5%.
+  every bit and took 547 s, within the load noise of that batch.
