@@ -25,8 +25,10 @@ Findings of the first review
      - Cycle 0 parks every input branch: X2 stays low and G grounds the top plates, only Cs1 and
        Cs2 act (R1, S1D, K2), and the cycle-0 bit is dropped.
      - The conversion bench prints the V1 and V2 extremes of cycles 1 to 20 (v1_max_early and
-       the like). The RTL testbench checks that the cycle-0 bit is dropped. Not yet covered:
-       two back-to-back conversions after frames that end on opposite bits.
+       the like). The RTL testbench checks that the cycle-0 bit is dropped. make review-cases
+       (typical, span 0.5, extracted integrator 1) runs two frames back to back: the second
+       reads 13 codes below the first at 1.2 V (4062 and 4049) and 11 codes at 1.0 V, against
+       2 codes. The case is open and listed in signoff/pending.
    * - R2
      - The plate-swap DAC pulled a plate 0.9 V below ground for y = -1.
      - blocking
@@ -75,14 +77,19 @@ Findings of the first review
      - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
        still missing at the end of phi2.
      - settling at slow, -40 and 85 C, spans 0 and 1 on the conversion's sensor, both bits,
-       prints the missing charge in fF. Not yet covered: the reading with twice the sensor resistance.
+       prints the missing charge in fF. make review-cases, typical, span 1: twice the sensor resistance (2 kOhm)
+       moved the reading by 3 codes (0.038% FS) at 1.0 V and by 5 codes (0.063% FS) at 1.2 V,
+       against 0.05% FS. The 1.2 V run stopped once and finished on the gear setting, which alone
+       can move a word by a few codes (note "Conversion run time"), so that case is open.
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
      - An NMOS alone to the summing node and a PMOS alone to VREF keep the junctions at SENSE
        small. From the device sizes we estimate 7 to 10 fF with the route; it is not yet
        measured.
-     - Not yet covered: the shift for 20 fF added at SENSE.
+     - make review-cases, extracted integrator 1, typical, span 1: 20.06 fF of kit capacitance
+       added at SENSE moved the reading by 20.09 fF at 1.2 V (D 7232 to 7296), and by 64 codes
+       at 1.0 V as well.
    * - R10
      - The power row left the decimator out.
      - major

@@ -102,15 +102,29 @@ tools and the IHP PDK under PDK_ROOT):
     make convert SPAN=0.5     # one conversion on transistors at typical; prints D, r and Cx
     make test                 # builds everything, runs pytest and the sign-off
 
-`make convert` takes about 20 minutes of one core. It prints the word, the ratio, the
-capacitance at SENSE that the ratio implies (sensor_ff, parasitic included) and the ratio
-computed from the PDK's capacitances at that corner (ratio_kit).
+`make convert` takes about 6.5 minutes of one core (388 s at typical, span 0.5, schematic, on a
+shared machine). It prints the word, the ratio, the capacitance at SENSE that the ratio implies
+(sensor_ff, parasitic included) and the ratio computed from the PDK's capacitances at that
+corner (ratio_kit).
 
-The sign-off tool `signoff` is required; it is installed on this project's machines and is not part
-of the repository. It judges every figure against signoff/cdc.limits.toml, which is a copy of the
-locked limits. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
-failed nothing but the items of signoff/pending, which lists every row not met or not built yet
-with its reason and best figure. `make test` prints that list at the end.
+Longer runs are make targets outside CI. Their last results are in the documents named.
+
+| Target | Runs | Results |
+|---|---|---|
+| `make crossings` | each block's shortest bench at six corner crossings | doc/crossings.rst |
+| `make mismatch` | comparator offset over 40 samples, conversions on 8 samples at slow | this README, Mismatch |
+| `make review-cases` | two frames back to back, twice the sensor resistance, 20 fF more at SENSE | design review, R1, R8, R9 |
+| `make readings-schematic` | every conversion row at every corner on the schematic of integrator 1 | not run yet |
+| `make layout-png` | the picture of the drawn integrator | doc/cdc_int1_layout.png |
+
+## Sign-off
+
+The sign-off tool `signoff` is required. It is installed on this project's machines and is not
+part of the repository. It judges every figure against signoff/cdc.limits.toml, a copy of the
+locked limits, and the drawn integrator against signoff/cdc_int1.toml. Only a last line of
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed nothing but the items of
+signoff/pending, which lists every row not met or not built yet with its reason and best figure.
+`make test` prints that list at the end.
 
 CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
 
@@ -123,7 +137,9 @@ CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
 | rtl/ | control, decimator and their top level in SystemVerilog |
 | benches/ | ngspice decks of every row |
 | cdc/ | measurement code in Python (word, conversion, power, logic testbench) |
-| scripts/ | Yosys synthesis of the logic to sg13g2 standard cells |
+| scripts/ | Yosys synthesis of the logic to sg13g2 standard cells, the crossings run |
+| layout/ | Magic script of the drawn integrator 1 and its own benches |
+| sweeps/ | corners of the crossings run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | layout/ | Magic script of integrator 1, its SENSE bench and the picture script |
