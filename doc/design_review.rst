@@ -28,7 +28,9 @@ Findings of the first review
        the like). The RTL testbench checks that the cycle-0 bit is dropped. make review-cases
        (typical, span 0.5, extracted integrator 1) runs two frames back to back: the second
        reads 13 codes below the first at 1.2 V (4062 and 4049) and 11 codes at 1.0 V, against
-       2 codes. The case is open and listed in signoff/pending.
+       2 codes. The first frame after the enable wait starts 17 mV low in V1 (note "First
+       conversion after the enable wait starts low"). The case is open and listed in
+       signoff/pending.
    * - R2
      - The plate-swap DAC pulled a plate 0.9 V below ground for y = -1.
      - blocking

@@ -59,40 +59,60 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, junction areas from
-the PDK's device models, estimated wire loads as cap_cpara), simulated in ngspice 45 by
+The figures below come from one `.ci/run` on a clean clone (commit "Run-time note: figure of
+the filtered clock with the bench's setting", 8 cores), which ran
 `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The real-number model
-is not built yet. The worst value over the row's corners is given, with the corner. These
-figures predate the layout of integrator 1. The sign-off now simulates cdc_int1 from its
-extracted layout, whose figures are in the document "Layout of integrator 1".
+1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
+from its extracted layout (capacitance only). Every other block is the schematic, with estimated
+wire loads as cap_cpara. signoff prints "on the schematic" for every row, extracted or not. The
+real-number model is not built yet. The worst value over the row's corners is given.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Netlist and run | Status |
 |---|---|---|---|---|
-| reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.52 % at span 0 (1.22 and 1.11 at 0.5 and 1) | conversion at typical | met |
-| reading, the same at every corner | <= 2 % FS | 3.60 % at fast, span 0 (slow 1.07 to 1.30) | conversion, every corner | missed, pending |
-| reading_1v0, the same with a 1.0 V supply (stretch) | <= 2 % FS | 2.69 % at fast, span 0 (typical 0.93 to 1.10, slow 0.98 to 1.20) | conversion, every corner at 1.0 V | missed, stretch |
-| opamp1_gain, op-amp 1 open-loop gain at Vstart | >= 60 dB | 67.1 dB at fast | opamp1_loop, every corner | met |
-| opamp1_pm, worse phase margin of phi1 and phi2 | >= 55 deg | 68.0 deg at fast | opamp1_loop, every corner | met |
-| opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | 40 of 40 at slow | opamp1_swing, 40 mismatch samples | met |
-| int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.075 % at slow, -40 C | settling, slow at -40 and 85 C | met |
-| opamp2_pm, worse phase margin of integrator 2 | >= 45 deg | 54.6 deg at fast | opamp2_loop, every corner | met |
-| bias_startup, bias within 2 % after enable | <= 5 us | 0.09 us at slow | bias_startup, every corner | met |
-| power, analog blocks and logic, VREF excluded, mid-span | <= 600 uW | 348.4 uW (analog 340.3, interface buffers 0.08, logic as kit cells 8.05 over frame cycles 0 to 14) | power at typical | met |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | logic_reset, RTL | met |
-| dac_plate_min, lowest floating plate (project row) | >= -0.1 V | -0.076 V at fast | dac, every corner | met |
-| dac_symmetry, Q(+1) + Q(-1) (project row) | <= 0.1 % | 1.04 % at fast | dac, every corner | missed |
+| reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.18 % at span 1 (0.22 and 0.63 at 0 and 0.5) | integrator 1 extracted; conversion, typical | met |
+| reading, the same at every corner | <= 2 % FS | 1.18 % at typical, span 1 (slow 0.12 to 0.63, fast 0.12 to 0.87) | integrator 1 extracted; conversion, every corner | met |
+| reading_1v0, the same at 1.0 V (stretch) | <= 2 % FS | 1.11 % at fast, span 1 (typical 0.48 to 1.04, slow 0.03 to 0.62) | integrator 1 extracted; conversion at 1.0 V | met |
+| opamp1_gain, open-loop gain at Vstart | >= 60 dB | 62.2 dB at fast (65.6 typical, 67.3 slow) | extracted; opamp1_loop | met |
+| opamp1_pm, worse of both phases | >= 55 deg | 65.7 deg at fast | extracted; opamp1_loop | met |
+| opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | not measured: 10 of 40 samples fail their operating point | schematic; opamp1_swing | pending |
+| int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.294 % at slow, -40 C (0.186 % at 85 C) | extracted; settling | missed, pending |
+| opamp2_pm | >= 45 deg | 54.6 deg at fast | schematic; opamp2_loop | met |
+| bias_startup | <= 5 us | 0.095 us at slow | schematic; bias_startup | met |
+| enable_wait_startup (project row) | <= 0.78 us | 0.169 us at slow | schematic; bias_startup | met |
+| clock_gap, clock_phase (project rows) | >= 1.5 ns, >= 90 ns | 1.77 ns at fast, 94.1 ns at slow | schematic; clockgen | met |
+| comparator_decision, comparator_sign (project rows) | <= 20 ns, every sign right | 0.94 ns at slow, all right | schematic; comparator | met |
+| dac_symmetry (project row) | <= 0.1 % | 0.037 % at slow | schematic; dac | met |
+| dac_plate_min (project row) | >= -0.1 V | no value: the bench cannot find TOP in the extracted integrator; -0.18 to -0.28 V on the schematic | plates | missed, pending |
+| opamp1_offset_spread (project row) | <= 1.5 mV sigma | 2.44 mV, 40 samples at slow | schematic; opamp_offset | missed, pending |
+| opamp2_offset_spread (project row) | <= 5 mV sigma | 1.79 mV | schematic; opamp_offset | met |
+| offset_array_steps, ref_array_steps (project rows) | within +-0.5 LSB | 0.039 and 0.025 LSB, 40 samples at slow | schematic; array_steps | met |
+| logic_reset | 0 | 0 | RTL in Icarus | met |
+| power | <= 600 uW | not measured: the whole-frame gate-level logic deck stops; analog share 340.3 uW at typical | schematic; power | pending |
 | trim, noise, model_agreement, logic_bench | | not built | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built | | pending |
 
-The figures are those of one `.ci/run` on a clean clone with 8 cores, which took 69 minutes,
-over the 45 minutes that we plan for. Each conversion takes 16 to 20 minutes of one core, the
-stretch row at 1.0 V adds nine conversions, and runs at fast need a second solver setting (the
-figure attempts). In that run the slow reading at span 0 was not read, because the waveform
-reader refused the repeated timepoints that ngspice writes at breakpoints. The reader was
-mended afterwards and gave 1.30 % FS from the same run's waveform, which is the slow figure in
-the table. The logic power is an average over the enable wait's end and the first 15 frame
-cycles, so it leaves out most of the accumulators' late activity and is a lower bound.
+The drawn integrator has its own configuration, signoff/cdc_int1.toml, which ends in SIGNOFF PASS:
+DRC clean in the kit's KLayout deck, LVS matched (250 devices, 36 ports) and its loop rows met
+on the extracted block. The document "Layout of integrator 1" gives its figures beside the
+schematic ones. The schematic readings of every corner are the target `make readings-schematic`,
+which has not been run on the present tree. The schematic conversions of the error budget read
+0.47 to 1.19 % FS (document "Error budget of the reading").
+
+### Run time
+
+That CI run took 54 minutes, over the 45-minute ceiling, of which 53 minutes were the rows of
+signoff/cdc.toml. It runs 18 conversions (nine of them for the 1.0 V stretch row) and the power bench's own and four
+benches of 40 mismatch samples each. Alone on a core a conversion takes 372 to 431 s (typical
+388 s, schematic, note "Conversion run time"), still over its 6-minute budget; with eight at once
+the conversions of the CI run took 626 to 1214 s each. The run-time note gives what was tried.
+
+### Mismatch
+
+At slow, 1.08 V, -40 C with fixed seeds: op-amp 1 input offset 2.44 mV sigma, op-amp 2 1.79 mV
+(40 samples, opamp_offset), worst code steps of the arrays 0.039 and 0.025 LSB (array_steps),
+and the comparator's input offset 5.41 mV sigma (from -9.2 to +11.6 mV,
+hysteresis under 0.9 mV; 40 samples, `make mismatch`, schematic). The conversions on 8 mismatch
+samples of the same target have not been run yet.
 
 ## Using it
 
