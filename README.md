@@ -59,8 +59,10 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone (commit "Run-time note: figure of
-the filtered clock with the bench's setting", 8 cores), which ran
+The figures below come from the last `.ci/run` on a clean clone (commit "Pending list after the
+clean-clone run", 8 cores), which passed with SIGNOFF OPEN for signoff/cdc.toml and SIGNOFF PASS
+for signoff/cdc_int1.toml. An earlier clean-clone run of the same circuits gave the same figures.
+It ran
 `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
 from its extracted layout (capacitance only). Every other block is the schematic, with estimated
@@ -100,7 +102,7 @@ which has not been run on the present tree. The schematic conversions of the err
 
 ### Run time
 
-That CI run took 54 minutes, over the 45-minute ceiling, of which 53 minutes were the rows of
+That CI run took 54 minutes (53 min 57 s), over the 45-minute ceiling, of which 53 minutes were the rows of
 signoff/cdc.toml. It runs 18 conversions (nine of them for the 1.0 V stretch row) and the power bench's own and four
 benches of 40 mismatch samples each. Alone on a core a conversion takes 372 to 431 s (typical
 388 s, schematic, note "Conversion run time"), still over its 6-minute budget; with eight at once
