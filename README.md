@@ -62,9 +62,8 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 The figures below come from the last `.ci/run` on a clean clone (commit "Pending list after the
 clean-clone run", 8 cores), which passed with SIGNOFF OPEN for signoff/cdc.toml and SIGNOFF PASS
 for signoff/cdc_int1.toml. An earlier clean-clone run of the same circuits gave the same figures.
-It ran
-`signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
+It ran `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
 from its extracted layout (capacitance only). Every other block is the schematic, with estimated
 wire loads as cap_cpara. signoff prints "on the schematic" for every row, extracted or not. The
 real-number model is not built yet. The worst value over the row's corners is given.
