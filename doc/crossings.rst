@@ -87,26 +87,26 @@ are the same case.
      - 1
      - 1
    * - clock_gap (clockgen, at least 1.5)
-     - 3.325 ns
-     - 1.954 ns
-     - 1.627 ns
-     - 3.15 ns
-     - 2.697 ns
-     - 2.194 ns
+     - 3.44 ns
+     - 2.024 ns
+     - 1.76 ns
+     - 3.197 ns
+     - 2.688 ns
+     - 2.367 ns
    * - clock_phase (clockgen, at least 90)
-     - 94.14 ns
-     - 95.59 ns
-     - 95.95 ns
-     - 94.35 ns
-     - 94.79 ns
-     - 95.4 ns
+     - 94.06 ns
+     - 95.54 ns
+     - 95.83 ns
+     - 94.32 ns
+     - 94.83 ns
+     - 95.23 ns
    * - dac_symmetry (dac, at most 0.1)
-     - 0.0533 %
-     - 0.1351 %, missed
-     - 0.148 %, missed
-     - 0.05194 %
-     - 0.07814 %
-     - 0.006536 %
+     - 0.03712 %
+     - 0.1142 %, missed
+     - 0.1474 %, missed
+     - 0.03667 %
+     - 0.05739 %
+     - 0.007739 %
    * - int1_settling (settling, at most 0.1)
      - 0.2775 %, missed
      - 0.05662 %
