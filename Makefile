@@ -54,14 +54,17 @@ convert: setup netlists logic layout
 	signoff sim signoff/cdc.toml conversion --corner typical --at span=$(SPAN) --at vdd=1.2 -j 1 --out build/convert
 
 # READINGS ON THE SCHEMATIC
-# Every row of the conversion bench at every corner, integrator 1 from its schematic. That is
-# 18 conversions of 15 to 30 minutes each. READINGS_BENCH runs another bench the same way.
-READINGS_BENCH ?= conversion
+# The reading rows at every corner and its own supply, integrator 1 from its schematic: nine
+# conversions
+READINGS_CORNERS := typical:1.2 slow:1.08 fast:1.32
 READINGS_JOBS ?= 3
 
 readings-schematic: setup netlists logic layout
-	signoff sim signoff/cdc.toml $(READINGS_BENCH) --corner typical,slow,fast --schematic \
-	    -j $(READINGS_JOBS) --out build/readings-schematic/$(READINGS_BENCH)
+	status=0; for corner in $(READINGS_CORNERS); do \
+	    signoff sim signoff/cdc.toml conversion --corner $${corner%:*} --at vdd=$${corner#*:} \
+	        --at span=0,0.5,1 --schematic -j $(READINGS_JOBS) \
+	        --out build/readings-schematic/$${corner%:*} || status=1; \
+	done; exit $$status
 
 # CORNER CROSSINGS
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges

@@ -26,11 +26,10 @@ Findings of the first review
        Cs2 act (R1, S1D, K2), and the cycle-0 bit is dropped.
      - The conversion bench prints the V1 and V2 extremes of cycles 1 to 20 (v1_max_early and
        the like). The RTL testbench checks that the cycle-0 bit is dropped. make review-cases
-       (typical, span 0.5, extracted integrator 1) runs two frames back to back: the second
-       reads 13 codes below the first at 1.2 V (4062 and 4049) and 11 codes at 1.0 V, against
-       2 codes. The first frame after the enable wait starts 17 mV low in V1 (note "First
-       conversion after the enable wait starts low"). The case is open and listed in
-       signoff/pending.
+       (typical, span 0.5, extracted integrator 1) runs two frames back to back. With a 2 um
+       pull-up on the Cs1 bottom plate the first frame after the enable wait started 17 mV low
+       in V1 and read 13 codes above the second. With 8 um both read 4049, 0 codes apart,
+       against 2 (note "First conversion after the enable wait starts low").
    * - R2
      - The plate-swap DAC pulled a plate 0.9 V below ground for y = -1.
      - blocking

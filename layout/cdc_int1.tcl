@@ -629,7 +629,7 @@ proc switches {x0 y0} {
         n 8 2 0.13 {VSS TOP VSS} G
         n 10.5 3 0.3 {RMID V1 RMID SUM RMID} R1
         n 14.7 0.5 0.13 {RMID VSS} R1_N
-        p 0 2 0.13 {CS1B VREF} S1D_N
+        p 0 2 0.13 {VREF CS1B VREF CS1B VREF} S1D_N
         p 4.5 2 0.13 {VREF SENSE VREF} P1_N
         p 16.5 2 0.13 {RMID V1 RMID V1 RMID SUM RMID SUM RMID} R1_N
     } {

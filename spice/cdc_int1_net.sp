@@ -36,7 +36,7 @@ xcs1b CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
 xcs1c CS1T CS1B cap_cmim w=43.2e-6 l=43.2e-6
 xcs1sum CS1T K2 SUM VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; near VSS, so NMOS alone
 xcs1gnd CS1T K2_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; holds the plate outside the join
-xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=2u l=0.13u ng=1   ; 8.4 pF back to VREF within phi1
+xcs1up CS1B S1D_N VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; 8.4 pF back to VREF within phi1 of back-to-back reset cycles
 xcs1dn CS1B S1D_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; 20 ns fall, about the slew of op-amp 1
 xwcs1 CS1B VSS cparasitic c=60f                             ; bottom plate and route
 

@@ -35,15 +35,27 @@ node is within 0.25 mV of VSS at every reading.
 Cause
 -----
 
-Not yet confirmed. In the enable wait every cycle is a reset cycle, so the bottom plate of Cs1 is
-stepped from VREF to VSS in each phi2 and must return to VREF within the following phi1. Before
-the cycle 0 of any later frame it has sat at VREF for a whole frame. A plate that does not come
-all the way back within phi1 gives a smaller step and a lower start level, which fits the sign
-and the size (3% of the step). The plate voltage was not saved in this run.
+In the enable wait every cycle is a reset cycle, so the bottom plate of Cs1 (CS1B) is stepped
+from VREF to VSS in each phi2 and must return to VREF within the following phi1. Before cycle 0
+of any later frame it has sat at VREF for a whole frame. A probe copy of the conversion at
+typical, cut to the end of cycle 2 and saving CS1B and CS1T, showed that the single 2/0.13 um
+PMOS (xcs1up) brings CS1B only to 0.852 to 0.862 V by the end of each phi1 of the wait, 5% short
+of VREF (0.8995 V). CS1T, held at VSS by a 2 um NMOS while CS1B still rises, is left at 7 mV
+instead of 0.6 mV. Both shrink the packet that Cs1 delivers in phi2 of cycle 0, and V1 ends cycle
+0 at 0.5206 V instead of 0.537 V.
 
-What is left
-------------
+Fix
+---
 
-The first conversion after EN or a reset reads about 0.16% FS away from the following ones. A
-fix is either a stronger return of the Cs1 plate or a wait whose last cycle is preceded by a
-cycle with K2 low. Neither was tried. The case stays in signoff/pending.
+xcs1up is 8/0.13 um in four fingers, so CS1B settles within phi1 also after back-to-back reset
+cycles. The NMOS pull-down keeps its 1 um, whose 20 ns fall matches the slew of op-amp 1. The
+drawn switch row has the four fingers with CS1B on the two inner strips, and the block stays
+clean in DRC and LVS (signoff/cdc_int1.toml).
+
+Result
+------
+
+Two conversions back to back at typical, span 0.5, 1.2 V, with integrator 1 extracted
+(``make review-frames``) now both read D = 4049, 0 codes apart against 2. Before the fix the
+first read 4062. Every first conversion after EN now reads as the later ones, so the readings
+of the conversion bench moved by about 13 codes (0.16% FS) at typical.
