@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases test clean
+.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases logic-power-check test clean
 
 SPAN ?= 0.5
 comma := ,
@@ -91,6 +91,15 @@ review-%: setup netlists logic layout
 	signoff sim signoff/cdc.toml conversion --corner typical --at vdd=1.2 \
 	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
 	    -j 1 --out build/review/$*
+
+# LOGIC POWER CROSS-CHECK
+# Outside CI: the logic power from cell energies against the logic deck on transistors, over
+# the enable wait and the first DECK_CYCLES cycles of the frame
+DECK_CYCLES ?= 8
+
+logic-power-check: setup netlists logic layout
+	signoff sim signoff/cdc.toml power --corner typical --at deck_cycles=$(DECK_CYCLES) -j 1 \
+	    --out build/logic-power-check
 
 # TESTS AND SIGN-OFF
 test: setup netlists logic

@@ -1,12 +1,13 @@
-supply power of the converter logic as kit cells, fed with a bit stream
+supply current of the converter logic as kit cells over the enable wait and a few frame cycles
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/logic/cdc_logic.spice
 .param period=195.3125n
-.param wait=8
-.csparam wait_cycles={wait}
+.param stop=3.5u
+.csparam t_stop={stop}
+.csparam vdd_v={vdd}
 
 * SUPPLIES
-* the logic has its own source, so that only its current is averaged
+* the logic has its own source, so that only its current is recorded
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
@@ -16,11 +17,9 @@ xclk clk clk_src vdd 0 sg13g2_inv_4
 vrst rst_src 0 pwl(0 0 250n 0 251n {vdd})
 xrst rst_n rst_src vdd 0 sg13g2_buf_1
 
-* bits.txt holds "cycle bit" lines, one per rising CLK edge from the first one on;
-* each bit appears 20 ns after its edge, as from the comparator
-abits %v([bit_src]) stream
-.model stream filesource file="bits.txt" amploffset=[0] amplscale=[{vdd}]
-+ timeoffset={period/2+20n} timescale={period} timerelative=false amplstep=true
+* bits.spice holds the bit source that the power command writes, one bit per rising
+* CLK edge from edge wait + 1 on, each 20 ns after its edge
+.include bits.spice
 xbit bit bit_src vdd 0 sg13g2_buf_1
 
 * LOGIC
@@ -36,33 +35,13 @@ xl4 valid_l valid vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-option klu method=gear
-save vdd vlogic#branch clk park2 valid
-
-* AVERAGE OVER ONE FRAME
-* Cycle 0 of the first frame starts on rising edge wait + 1 after the reset, at
-* wait + 1.5 periods, and the average runs over its cycles 0 to 127.
-let period = 195.3125e-9
-let skip = wait_cycles + 1
-let t_from = (skip + 0.5) * period
-let t_to = (skip + 128.5) * period
-let t_stop = t_to + 1.5 * period
+set wr_singlescale
+set wr_vecnames
+option klu method=gear reltol=1e-4
+echo "vdd_v = $&vdd_v"
+save vlogic#branch
 tran 5n $&t_stop
-meas tran logic_current avg vlogic#branch from=$&t_from to=$&t_to
-let logic_uw = -logic_current * v(vdd)[0] * 1e6
-echo "logic_uw = $&logic_uw"
-
-* FRAME WHERE IT SHOULD BE
-* PARK2 falls at the start of cycle 1 of each frame.
-let half = v(vdd)[0] / 2
-let t_cycle1 = -1
-let t_next = -1
-meas tran t_cycle1 when v(park2)=$&half fall=1
-meas tran t_next when v(park2)=$&half fall=2
-let first_cycle1 = t_cycle1 / period
-let frame_cycles = (t_next - t_cycle1) / period
-echo "first_cycle1 = $&first_cycle1"
-echo "frame_cycles = $&frame_cycles"
+wrdata logic.dat vlogic#branch
 rusage time
 .endc
 .end

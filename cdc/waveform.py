@@ -19,6 +19,23 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as source:
+            names = source.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read table {path}: {error}") from error
+    if "time" not in names or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise ValueError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows "
+                         f"under {len(names)} names")
+    columns = dict(zip(names, table.T))
+    if np.any(np.diff(columns["time"]) < 0):
+        raise ValueError(f"{path} has a time column that runs backwards")
+    return columns
+
+
 def crossings(time, value, threshold, edge):
     """Times at which value crosses threshold, interpolated, for edge 'rise' or 'fall'."""
     if edge not in ("rise", "fall"):

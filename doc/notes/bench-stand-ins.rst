@@ -31,9 +31,9 @@ Fix
 - Both bias outputs must end within 0.55 to 1.65 times the 6.8 uA that they give at typical into
   the op-amps' bias diodes. The op-amps are held at their operating point by a servo, and the
   bench also prints the start-up of their supply currents, which sets the enable wait.
-- The logic deck averages over cycles 0 to 127 of its first frame, and the power command fails
-  unless that frame starts on the cycle that the RTL's wait gives and lasts 128 cycles. That
-  whole-frame run stops with "timestep too small" at node clk at typical, so the power row is
-  listed in signoff/pending.
+- The logic power is averaged over cycles 0 to 127 of the first frame, and the power command
+  fails unless that frame starts on the cycle that the RTL's wait gives and lasts 128 cycles,
+  both in the gate-level run of the logic and in the conversion (note "Logic power from cell
+  energies").
 - The op-amp 1 benches carry ``cdc_int2_net`` on V1, and the settling bench the conversion's
   sensor.
