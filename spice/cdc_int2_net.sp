@@ -48,14 +48,15 @@ xclsup CLSB P2D_N VREF VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; 0.6 pF to VREF in 
 xwcls CLSB VSS cparasitic c=10f                             ; bottom plate and route
 
 * C6 bottom plate, the 1-bit DAC of integrator 2: BIT = 1 takes VREF in phi1 and VSS in phi2.
-* Series pairs of near-minimum devices are enough for 0.18 pF.
-xc6u1 C6B P1D_N C6U1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6u2 C6U1 BIT_N VREF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6u3 C6B P2D_N C6U3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6u4 C6U3 BIT VREF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xc6d1 C6B P2D C6D1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xc6d2 C6D1 BIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xc6d3 C6B P1D C6D3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xc6d4 C6D3 BIT_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The series pairs are four times the width that 0.18 pF needs, because the plate must
+* hold near VSS while C3 and Cls move the shared top plate (the row dac_plate_min).
+xc6u1 C6B P1D_N C6U1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+xc6u2 C6U1 BIT_N VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+xc6u3 C6B P2D_N C6U3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+xc6u4 C6U3 BIT VREF VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+xc6d1 C6B P2D C6D1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xc6d2 C6D1 BIT VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xc6d3 C6B P1D C6D3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xc6d4 C6D3 BIT_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xwc6 C6B VSS cparasitic c=5f                                ; bottom plate and route
 .ends cdc_int2_net
