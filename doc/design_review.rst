@@ -196,8 +196,11 @@ schematic before the repair.
      - dac_plate_min judged a stand-in with an ideal meter at TOP and no offset array.
      - major
      - The minima are measured in the running modulator.
-     - plates, spans 0 and 1, both bits, every corner. The row is missed (-0.18 to -0.195 V at
-       TOP, -0.26 to -0.28 V at C6) and pending.
+     - plates, spans 0 and 1, both bits, every corner. On the schematic the row was missed
+       (-0.18 to -0.195 V at TOP, -0.26 to -0.28 V at C6). The bench now names its probes as the
+       netlist does, so it also reads the extracted integrator 1 (tests/test_plates.py). With
+       four times wider C6 switches, typical reads -0.156 V at TOP and -0.099 V at C6 (note
+       "Plates below VSS in the running modulator"). The row is pending.
    * - F6
      - dac_symmetry ended its window before X2 opened.
      - minor
@@ -215,8 +218,11 @@ schematic before the repair.
      - major
      - Analog and logic are averaged over cycles 0 to 127 of one frame, and the run fails unless
        that frame starts where the RTL's wait puts it.
-     - power at typical. The whole-frame logic run stops with "timestep too small", so the
-       power row is pending. tests/test_power.py checks the frame arithmetic.
+     - power at typical. The whole-frame logic run on transistors stopped with "timestep too
+       small", so the logic share is now summed from kit cell energies over a gate-level run of
+       the frame (note "Logic power from cell energies"). Over the enable wait and eight frame
+       cycles it is within 0.7% of the transistor logic deck (make logic-power-check).
+       tests/test_power.py, test_gates.py and test_cell_energy.py check the arithmetic.
    * - F9
      - The settling bench used a 3 pF base and never applied the largest V1 step, and read
        1.16% at fast 85 C.
