@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases logic-power-check test clean
+.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases review-charge logic-power-check test clean
 
 SPAN ?= 0.5
 comma := ,
@@ -91,6 +91,16 @@ review-%: setup netlists logic layout
 	signoff sim signoff/cdc.toml conversion --corner typical --at vdd=1.2 \
 	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
 	    -j 1 --out build/review/$*
+
+# The charge per cycle of integrator 1 at span 1 with the sensor's series resistance at 1 and
+# 2 kOhm (R8), from the bench of the error budget
+RSENSE_CASES := 1k 2k
+
+review-charge: setup netlists logic layout
+	status=0; for rsense in $(RSENSE_CASES); do \
+	    signoff sim sweeps/charge.toml int1_charge --corner typical --at span=1 --at rsense=$$rsense \
+	        -j 1 --out build/review/charge_$$rsense || status=1; \
+	done; exit $$status
 
 # LOGIC POWER CROSS-CHECK
 # Outside CI: the logic power from cell energies against the logic deck on transistors, over

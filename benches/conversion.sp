@@ -88,18 +88,39 @@ xbo2 park2 park2_a vddd 0 sg13g2_buf_2
 * match. The arrays are counted from their units at nominal codes (OFFSET 29: fixed part
 * of four 19.1 um plates and 29 units of 5.42 um; GAIN 7: two 19.27 um plates and 7
 * units of 3.48 um); tests/test_arrays.py holds these counts to the schematics.
+* Every meter's current is copied into 1 F, so that the node holds the charge as the
+* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
+* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
 vstep step 0 pwl(0 0 0.6u 0 0.61u {vref})
 vcx_meas step cx_top 0
+fqcx 0 qcx vcx_meas 1
+cqcx qcx 0 1
+rqcx qcx 0 1e15
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
 vcp_meas step cp_top 0
+fqcp 0 qcp vcp_meas 1
+cqcp qcp 0 1
+rqcp qcp 0 1e15
 xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
 vfo_meas step fo_top 0
+fqfo 0 qfo vfo_meas 1
+cqfo qfo 0 1
+rqfo qfo 0 1e15
 xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
 vuo_meas step uo_top 0
+fquo 0 quo vuo_meas 1
+cquo quo 0 1
+rquo quo 0 1e15
 xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
 vfr_meas step fr_top 0
+fqfr 0 qfr vfr_meas 1
+cqfr qfr 0 1
+rqfr qfr 0 1e15
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
 vur_meas step ur_top 0
+fqur 0 qur vur_meas 1
+cqur qur 0 1
+rqur qur 0 1e15
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 .csparam vref_v={vref}
 .csparam vdd_v={vdd}
@@ -116,17 +137,17 @@ set num_threads=1
 set xtrtol=7
 option method=trap reltol=3e-4
 save clk bit park2
-save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
+save qcx qcp qfo quo qfr qur
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
 tran 5n $&t_stop
 
 * kit capacitances, charge over the VREF step
-meas tran q_cx integ i(vcx_meas) from=0.55u to=0.75u
-meas tran q_cp integ i(vcp_meas) from=0.55u to=0.75u
-meas tran q_fo integ i(vfo_meas) from=0.55u to=0.75u
-meas tran q_uo integ i(vuo_meas) from=0.55u to=0.75u
-meas tran q_fr integ i(vfr_meas) from=0.55u to=0.75u
-meas tran q_ur integ i(vur_meas) from=0.55u to=0.75u
+meas tran q_cx find v(qcx) at=0.75u
+meas tran q_cp find v(qcp) at=0.75u
+meas tran q_fo find v(qfo) at=0.75u
+meas tran q_uo find v(quo) at=0.75u
+meas tran q_fr find v(qfr) at=0.75u
+meas tran q_ur find v(qur) at=0.75u
 let cx_ff = abs(q_cx) / vref_v * 1e15
 let cp_ff = abs(q_cp) / vref_v * 1e15
 let coff_ff = (4 * abs(q_fo) + 29 * abs(q_uo)) / vref_v * 1e15

@@ -2,6 +2,11 @@ reference DAC packet for both bits, with the clock generator's phases
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period=195.3125n
 
+* CHARGE METERS
+* Every meter's current is copied into 1 F, so that the node holds the charge as the
+* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
+* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
+
 * SUPPLIES AND CLOCK
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 vref vref_src 0 pwl(0 0 0.2u {vref})
@@ -21,16 +26,28 @@ xdacp topp vref p1d p2d vdd 0 0 vdd vdd vdd vdd 0 cdc_ref_array
 xsump topp x2 sump 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xgndp topp g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 vsump sump 0 0
+fqp 0 qp vsump 1
+cqp qp 0 1
+rqp qp 0 1e15
 xdacm topm vref p1d p2d 0 vdd 0 vdd vdd vdd vdd 0 cdc_ref_array
 xsumm topm x2 summ 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xgndm topm g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 vsumm summ 0 0
+fqm 0 qm vsumm 1
+cqm qm 0 1
+rqm qm 0 1e15
 
 * KIT CAPACITANCE OF THE NOMINAL CODE
 vstep step 0 pwl(0 0 0.3u 0 0.301u {vref})
 vfr_meas step fr_top 0
+fqfr 0 qfr vfr_meas 1
+cqfr qfr 0 1
+rqfr qfr 0 1e15
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
 vur_meas step ur_top 0
+fqur 0 qur vur_meas 1
+cqur qur 0 1
+rqur qur 0 1e15
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 .csparam vref_v={vref}
 
@@ -38,11 +55,11 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 set num_threads=1
 set xtrtol=7
 option method=gear reltol=1e-4
-save clk x2 i(vsump) i(vsumm) i(vfr_meas) i(vur_meas)
+save clk x2 qp qm qfr qur
 tran 0.5n 1.6u
 
-meas tran q_fr integ i(vfr_meas) from=0.25u to=0.45u
-meas tran q_ur integ i(vur_meas) from=0.25u to=0.45u
+meas tran q_fr find v(qfr) at=0.45u
+meas tran q_ur find v(qur) at=0.45u
 let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e15
 
 * PACKET OF ONE PHI2
@@ -58,8 +75,12 @@ if t_start lt 0 or t_x2 lt t_start
   quit 2
 end
 let t_stop = t_x2 + 20e-9
-meas tran q_plus integ i(vsump) from=t_start to=t_stop
-meas tran q_minus integ i(vsumm) from=t_start to=t_stop
+meas tran qp_start find v(qp) at=t_start
+meas tran qp_stop find v(qp) at=t_stop
+meas tran qm_start find v(qm) at=t_start
+meas tran qm_stop find v(qm) at=t_stop
+let q_plus = qp_stop - qp_start
+let q_minus = qm_stop - qm_start
 let q_plus_fc = q_plus * 1e15
 let q_minus_fc = q_minus * 1e15
 let asym_pct = 100 * abs(q_plus + q_minus) / (cref_ff * 1e-15 * vref_v)

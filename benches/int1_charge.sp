@@ -39,8 +39,10 @@ xdecap8 vref 0 cap_cmim w=50e-6 l=50e-6
 .param csense={cbase+span*2p}
 .param wsense={(-0.16 + sqrt(0.0256 + 6*csense*1e15))/3*1e-6}
 .param wpar={(-0.16 + sqrt(0.0256 + 6*cpar*1e15))/3*1e-6}
+.param rsense=1k
+.param lsense={(rsense-70)/260*1.006e-6}    ; rppd, 260 Ohm a square and 35 Ohm a head
 xcx sensor_plate 0 cap_cmim w={wsense} l={wsense}
-xrs sense sensor_plate 0 rppd w=1e-6 l=3.58e-6 m=1 b=0
+xrs sense sensor_plate 0 rppd w=1e-6 l={lsense} m=1 b=0
 xcp sense 0 cap_cmim w={wpar} l={wpar}
 
 * CLOCK
@@ -102,24 +104,54 @@ xcomp_load v2 0 cap_cmim w=5e-6 l=5e-6
 * Bare replicas stepped by VREF before the reset cycle. Counts as in the cells: offset
 * array 4 plates of 19.1 um and 29 units of 5.42 um, reference array 2 plates of 19.27 um
 * and 7 units of 3.48 um, Cint1 4 plates of 48.3 um, C3 25.77 um and Cls 19.9 um.
+* Every meter's current is copied into 1 F, so that the node holds the charge as the
+* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
+* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
 vstep step 0 pwl(0 0 0.4u 0 0.41u {vref})
 vcx_meas step cx_top 0
+fqcx 0 qcx vcx_meas 1
+cqcx qcx 0 1
+rqcx qcx 0 1e15
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
 vcp_meas step cp_top 0
+fqcp 0 qcp vcp_meas 1
+cqcp qcp 0 1
+rqcp qcp 0 1e15
 xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
 vfo_meas step fo_top 0
+fqfo 0 qfo vfo_meas 1
+cqfo qfo 0 1
+rqfo qfo 0 1e15
 xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
 vuo_meas step uo_top 0
+fquo 0 quo vuo_meas 1
+cquo quo 0 1
+rquo quo 0 1e15
 xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
 vfr_meas step fr_top 0
+fqfr 0 qfr vfr_meas 1
+cqfr qfr 0 1
+rqfr qfr 0 1e15
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
 vur_meas step ur_top 0
+fqur 0 qur vur_meas 1
+cqur qur 0 1
+rqur qur 0 1e15
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 vci_meas step ci_top 0
+fqci 0 qci vci_meas 1
+cqci qci 0 1
+rqci qci 0 1e15
 xcir ci_top 0 cap_cmim w=48.3e-6 l=48.3e-6
 vc3_meas step c3_top 0
+fqc3 0 qc3 vc3_meas 1
+cqc3 qc3 0 1
+rqc3 qc3 0 1e15
 xc3r c3_top 0 cap_cmim w=25.77e-6 l=25.77e-6
 vcl_meas step cl_top 0
+fqcl 0 qcl vcl_meas 1
+cqcl qcl 0 1
+rqcl qcl 0 1e15
 xclr cl_top 0 cap_cmim w=19.9e-6 l=19.9e-6
 
 .csparam vref_v={vref} vdd_v={vdd} t1_v={t1} period_v={period}
@@ -128,8 +160,7 @@ xclr cl_top 0 cap_cmim w=19.9e-6 l=19.9e-6
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save clk v1 sense xint1.sum xint1.xnet.top i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas)
-+ i(vfr_meas) i(vur_meas) i(vci_meas) i(vc3_meas) i(vcl_meas)
+save clk v1 sense xint1.sum xint1.xnet.top qcx qcp qfo quo qfr qur qci qc3 qcl
 let tstop = t1_v + 7 * period_v + 20e-9
 tran 0.5n $&tstop 0 2n
 
@@ -137,7 +168,7 @@ tran 0.5n $&tstop 0 2n
 set ok = 1
 foreach name cx cp fo uo fr ur ci c3 cl
   let q_$name = 0
-  meas tran q_$name integ i(v{$name}_meas) from=0.35u to=0.6u
+  meas tran q_$name find v(q{$name}) at=0.6u
   if q_$name = 0
     set ok = 0
   end

@@ -78,10 +78,14 @@ Findings of the first review
      - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
        still missing at the end of phi2.
      - settling at slow, -40 and 85 C, spans 0 and 1 on the conversion's sensor, both bits,
-       prints the missing charge in fF. make review-cases, typical, span 1: twice the sensor resistance (2 kOhm)
-       moved the reading by 3 codes (0.038% FS) at 1.0 V and by 5 codes (0.063% FS) at 1.2 V,
-       against 0.05% FS. The 1.2 V run stopped once and finished on the gear setting, which alone
-       can move a word by a few codes (note "Conversion run time"), so that case is open.
+       prints the missing charge in fF. make review-plain and review-rsense, typical, 1.2 V,
+       span 1, integrator 1 extracted: twice the sensor resistance (2 kOhm) moved the word from
+       7222 to 7217 (0.063% FS), both runs on the first solver setting, against 0.05% FS. A word
+       can move by a few codes for a change far below one code, so make review-charge measured
+       the same case as charge on the schematic (int1_charge, typical, span 1): every cycle lost
+       1.51 fF more with 2 kOhm, both bits alike, which is 0.060% FS. The row is missed and
+       pending. Where the charge is lost has not been traced yet. The first suspect is the slow
+       tail of integrator 1 after the summing-node dip, which also sets int1_settling.
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
@@ -205,7 +209,9 @@ schematic before the repair.
      - dac_symmetry ended its window before X2 opened.
      - minor
      - The window closes 20 ns after X2 falls.
-     - dac at every corner. The row is met (0.0013% at fast, schematic).
+     - dac at every corner. The row is met (0.0127, 0.0091 and 0.0057% at typical, slow and fast,
+       schematic). The bench now reads each packet from a charge meter that integrates in the
+       circuit (note "Charge meters that summed the saved current").
    * - F7
      - bias_startup passed a dead bias (10 pA at slow with the start-up device removed).
      - major
