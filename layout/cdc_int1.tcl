@@ -630,7 +630,7 @@ proc switches {x0 y0} {
         n 10.5 3 0.3 {RMID V1 RMID SUM RMID} R1
         n 14.7 0.5 0.13 {RMID VSS} R1_N
         p 0 2 0.13 {VREF CS1B VREF CS1B VREF} S1D_N
-        p 4.5 2 0.13 {VREF SENSE VREF} P1_N
+        p 4.5 2.5 0.13 {VREF SENSE VREF} P1_N
         p 16.5 2 0.13 {RMID V1 RMID V1 RMID SUM RMID SUM RMID} R1_N
     } {
         set dir [expr {$kind eq "n" ? 1 : -1}]
@@ -642,7 +642,7 @@ proc switches {x0 y0} {
     set xr [expr {$x0 + 22.0}]
     tie p [expr {$x0 - 0.5}] [expr {$xr + 0.5}] $y0
     tie n [expr {$x0 - 0.5}] [expr {$xr + 0.5}] [expr {$ep + 2.8}]
-    rect nwell [expr {$x0 - 1.0}] [expr {$ep - 2.5}] [expr {$xr + 1.0}] [expr {$ep + 3.4}]
+    rect nwell [expr {$x0 - 1.0}] [expr {$ep - 3.5}] [expr {$xr + 1.0}] [expr {$ep + 3.4}]
 
     # clock and sensor pins at the left edge, the clocks of both rows joined
     foreach net {R1_N R1 G X2 K2 K2_N S1D_N} {

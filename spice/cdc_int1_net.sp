@@ -23,7 +23,7 @@ xresgnd RMID R1_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; middle node at VSS
 * SENSOR SWITCHES
 * NMOS alone at the summing node, PMOS alone at VREF, so little junction
 * capacitance sits on SENSE, where it reads as sensor capacitance.
-xsref SENSE P1_N VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; 5 pF through 1 kOhm to 1e-4 in phi1 at ss, little injection
+xsref SENSE P1_N VREF VDD sg13_lv_pmos w=5u l=0.13u ng=2   ; wider for 2 kOhm sensors (R8), SENSE capacitance within 10 fF
 xssum SENSE X2 SUM VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; under 250 Ohm at ss -40 C
 xwsense SENSE VSS cparasitic c=3f                             ; route to the pin
 

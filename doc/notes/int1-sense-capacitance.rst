@@ -25,3 +25,7 @@ In the redrawn block SENSE reads 8.7 to 8.9 fF (int1_sense, extracted, three cor
 5.0 to 5.1 fF is on the schematic without wire loads. The planted fault
 tests/faults/int1_sense_outer_strips.patch puts SENSE back on the outer strips and gives 10.9
 to 11.3 fF.
+
+The sensor's VREF switch later went from 2 to 2.5 um fingers for a sensor with twice the series
+resistance (note "Sensor series resistance"). SENSE then reads 9.18 to 9.38 fF (int1_sense,
+extracted, three corners) and the planted fault is still caught.
