@@ -21,7 +21,7 @@ Attempts
 --------
 
 Each figure is the extra charge lost per cycle with 2 kOhm, both bits alike, and its share of
-FS (2 Cref). SENSE capacitance is int1_sense on the extracted block, worst of three corners,
+FS (2 Cref at the corner: 1251 fF at typical, 1375 fF at slow). SENSE capacitance is int1_sense on the extracted block, worst of three corners,
 against 10 fF.
 
 .. list-table::
@@ -33,19 +33,19 @@ against 10 fF.
      - SENSE capacitance
    * - 2 fingers of 2 um (before)
      - 1.51 fF, 0.060%
-     - 11.7 fF, 0.47%
+     - 10.8 to 11.7 fF, 0.39 to 0.42%
      - 8.9 fF
    * - 2 fingers of 3 um
      - 0.05 fF, 0.002%
      - not run
      - 9.92 fF
    * - 2 fingers of 2.5 um (kept)
-     - 0.49 fF, 0.020%
-     - 6.2 fF, 0.25%
+     - 0.48 to 0.50 fF, 0.020%
+     - 5.7 to 6.6 fF, 0.21 to 0.24%
      - 9.38 fF
 
 The 2.5 um fingers are kept, because 3 um leaves SENSE 0.08 fF inside its limit. At slow the
-row is still missed by a factor of five. A switch from VREF with the 0.5 kOhm or so that slow
+row is still missed by a factor of four to five. A switch from VREF with the 0.5 kOhm or so that slow
 needs would be about four times wider, and its junction alone would take SENSE past 10 fF. The
 way out needs a change of the sensor branch (for example a driver of the sensor plate that
 is not on SENSE's own budget), which has not been designed.
