@@ -93,14 +93,15 @@ review-%: setup netlists logic layout
 	    -j 1 --out build/review/$*
 
 # The charge per cycle of integrator 1 at span 1 with the sensor's series resistance at 1 and
-# 2 kOhm (R8), from the bench of the error budget
+# 2 kOhm (R8), from the bench of the error budget, at typical and slow
 RSENSE_CASES := 1k 2k
+CHARGE_CORNERS := typical slow
 
 review-charge: setup netlists logic layout
-	status=0; for rsense in $(RSENSE_CASES); do \
-	    signoff sim sweeps/charge.toml int1_charge --corner typical --at span=1 --at rsense=$$rsense \
-	        -j 1 --out build/review/charge_$$rsense || status=1; \
-	done; exit $$status
+	status=0; for corner in $(CHARGE_CORNERS); do for rsense in $(RSENSE_CASES); do \
+	    signoff sim sweeps/charge.toml int1_charge --corner $$corner --at span=1 --at rsense=$$rsense \
+	        -j 1 --out build/review/charge_$${corner}_$$rsense || status=1; \
+	done; done; exit $$status
 
 # LOGIC POWER CROSS-CHECK
 # Outside CI: the logic power from cell energies against the logic deck on transistors, over

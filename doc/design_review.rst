@@ -78,14 +78,13 @@ Findings of the first review
      - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
        still missing at the end of phi2.
      - settling at slow, -40 and 85 C, spans 0 and 1 on the conversion's sensor, both bits,
-       prints the missing charge in fF. make review-plain and review-rsense, typical, 1.2 V,
-       span 1, integrator 1 extracted: twice the sensor resistance (2 kOhm) moved the word from
-       7222 to 7217 (0.063% FS), both runs on the first solver setting, against 0.05% FS. A word
-       can move by a few codes for a change far below one code, so make review-charge measured
-       the same case as charge on the schematic (int1_charge, typical, span 1): every cycle lost
-       1.51 fF more with 2 kOhm, both bits alike, which is 0.060% FS. The row is missed and
-       pending. Where the charge is lost has not been traced yet. The first suspect is the slow
-       tail of integrator 1 after the summing-node dip, which also sets int1_settling.
+       prints the missing charge in fF. Twice the sensor resistance (2 kOhm) first moved the
+       word at typical, 1.2 V, span 1 from 7222 to 7217 (0.063% FS, make review-plain and
+       review-rsense, integrator 1 extracted). The charge was lost in phi1 through the sensor's
+       switch from VREF, which went from 2 to 2.5 um fingers (note "Sensor series resistance").
+       The word now moves from 7225 to 7223 (0.025% FS) in the same runs, and the charge bench
+       (make review-charge, schematic) gives 0.020% FS at typical but 0.21 to 0.24% FS at slow,
+       so the case is met at typical and missed at slow, and stays pending.
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
