@@ -17,9 +17,7 @@ vibp ibp ibp_meter 0
 xmother ibp_other ibp_other vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 
 * OP-AMP AND INTEGRATOR
-xamp 0 sum oa ibp vdda 0 cdc_opamp1
-vprobe v1 oa dc 0 ac 0
-iprobe 0 oa dc 0 ac 0
+xamp 0 sum v1 ibp vdda 0 cdc_opamp1
 xint sum v1 sense vref
 + p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n r1 r1_n s1d s1d_n x2 x2_n g g_n k2 k2_n bit bit_n
 + off5 off4 off3 off2 off1 off0 gain3 gain2 gain1 gain0 vdd 0 cdc_int1_net
@@ -37,13 +35,10 @@ xcpar sense 0 cap_cmim w=18.2u l=18.2u m=1
 xrsensor sense sensor_plate 0 rppd w=0.5u l=1.7u m=1 b=0
 xcsensor sensor_plate 0 cap_cmim w={side_sensor} l={side_sensor} m=1
 
-* DC SERVO ON V1
-vmid mid 0 {vdd/2}
-vshift target mid dc 0
-* The servo is limited to 50 mV so that Newton steps keep the switch junctions
-* at the summing node in range. The inductor opens it above a few hertz.
-bservo servo 0 v = 0.05*tanh(2000*(v(v1)-v(target)))
-lservo servo sum 1e12
+* SUMMING-NODE SOURCE
+* The inductor passes the swept level at DC and opens the node above a few hertz.
+vsum_src sum_src 0 dc 0
+lsum sum_src sum 1e12
 
 * PHASE LEVELS
 * phase = 1 selects phi1, phase = 0 phi2
@@ -83,51 +78,92 @@ xr_gain2 vdd gain2 0 rppd w=0.5u l=1.7u m=1 b=0
 xr_gain1 vdd gain1 0 rppd w=0.5u l=1.7u m=1 b=0
 xr_gain0 vdd gain0 0 rppd w=0.5u l=1.7u m=1 b=0
 
+.csparam vdd_half={vdd/2}
+
 .control
 set num_threads=1
 * rshunt gives the floating plates a DC path. 1 GOhm is far above Cint at 1 kHz.
 option method=gear reltol=1e-4 rshunt=1e9
-set ok = 1
-set gain_min_text = 1000
-alter vprobe acmag=1
-alter iprobe acmag=0
-foreach shift -0.3 0 0.3
-  alter vshift dc=$shift
-  set level = mid
-  if $shift < 0
-    set level = low
-  end
-  if $shift > 0
-    set level = high
-  end
 
-* operating point held by the servo
-  op
-  let servo_error_mv = (v(v1) - v(target))*1e3
-  if abs(servo_error_mv) > 1
-    set ok = 0
-  end
-  if i(vibp) < 1e-6
-    set ok = 0
-  end
+* A servo around this much gain left Newton and gmin stepping without a point at VDD/2 - 0.3 V
+* in a quarter of the mismatch samples, and the transient fallback then opened the servo. The
+* transfer is therefore swept open loop, each point starting from the last, and the gain is
+* its slope.
 
-  ac lin 1 10 10
-  let gain_value = db(-v(oa)/v(sum))
-  echo "gain_{$level}_db = $&gain_value"
-  if gain_value < $gain_min_text
-    set gain_min_text = $&gain_value
-  end
+* coarse sweep for the mid-rail crossing
+let target_mid = $&vdd_half
+let sum_mid = 1
+dc vsum_src -30m 30m 20u
+meas dc sum_mid when v(v1)=$&target_mid
+if abs(sum_mid) ge 0.03
+  echo "error: V1 never crosses mid-rail"
+  quit 2
 end
 
-if $ok = 1
-  echo "gain_min_db = $gain_min_text"
-  if $gain_min_text > 55
+if i(vibp)[0] < 1e-6
+  echo "error: op-amp 1 has no bias current"
+  quit 2
+end
+
+* fine sweep, 4 mV wide
+let sweep_start = sum_mid - 2m
+let sweep_stop = sum_mid + 2m
+dc vsum_src $&sweep_start $&sweep_stop 1u
+let target_low = target_mid - 0.3
+let target_high = target_mid + 0.3
+let gain_db = db(-deriv(v(v1)))
+let gain_low = 1000
+let gain_mid = 1000
+let gain_high = 1000
+meas dc gain_low find gain_db when v(v1)=$&target_low
+meas dc gain_mid find gain_db when v(v1)=$&target_mid
+meas dc gain_high find gain_db when v(v1)=$&target_high
+
+* least gain over the whole range, which the sweep must span
+let v1_wave = v(v1)
+let n = length(v1_wave)
+let covered = 0
+if v1_wave[0] > target_high
+  if v1_wave[n-1] < target_low
+    let covered = 1
+  end
+end
+let gain_least = gain_mid
+if gain_low < gain_least
+  let gain_least = gain_low
+end
+if gain_high < gain_least
+  let gain_least = gain_high
+end
+let k = 0
+while k < n
+  if v1_wave[k] ge target_low
+    if v1_wave[k] le target_high
+      if gain_db[k] < gain_least
+        let gain_least = gain_db[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+
+if covered = 0
+  echo "V1 does not span mid-rail +-0.3 V within the fine sweep, so the gain is below 44 dB there"
+  echo "pass = 0"
+else
+  if gain_low ge 1000 or gain_mid ge 1000 or gain_high ge 1000
+    echo "error: a gain measurement failed"
+    quit 2
+  end
+  echo "gain_low_db = $&gain_low"
+  echo "gain_mid_db = $&gain_mid"
+  echo "gain_high_db = $&gain_high"
+  echo "gain_min_db = $&gain_least"
+  if gain_least > 55
     echo "pass = 1"
   else
     echo "pass = 0"
   end
-else
-  echo "pass = 0"
 end
 .endc
 .end
