@@ -1,7 +1,7 @@
 # SIZES
 # Plate sides in um. Each fixed or coarse part of an array is {bottom-plate net, side, plates}.
 array set size {
-    cint_side 48.3  cint_plates 4  cs_side 43.2  cs_plates 3  cc_side 20
+    cint_side 48.3  cint_plates 4  cs_side 43.2  cs_plates 3  cc_side 30
     off_unit 5.42  off_cols 9  off_rows 7  off_bits 6
     ref_unit 3.48  ref_cols 3  ref_rows 5  ref_bits 4
 }
@@ -179,9 +179,9 @@ proc resistor {l x y} {
 }
 
 # OP-AMP 1
-# Rows from the bottom: bias and zero resistors, NMOS (M6 halves about the M3/M4 mirror,
-# then M8 and MNC), the PMOS bias bank in two rows and the input pair. Drains tap Metal2
-# tracks over their row and Metal3 risers join the rows.
+# Rows from the bottom: Miller capacitor, bias and zero resistors, NMOS (M6 halves about the
+# M3/M4 mirror, then M8 and MNC), the PMOS bias bank in two rows and the input pair. Drains
+# tap Metal2 tracks over their row and Metal3 risers join the rows.
 proc opamp {} {
     global size
     start cdc_opamp1
@@ -196,9 +196,9 @@ proc opamp {} {
         X [expr {$en + 1.5}] C [expr {$en + 3.0}]]
     set x $x0
     foreach {w l nets name} {
-        5 1 {VSS C VSS C VSS C VSS} m6a
-        2.5 1 {D1 VSS X VSS D1} mirror
-        5 1 {VSS C VSS C VSS C VSS} m6b
+        4 1.5 {VSS C VSS C VSS C VSS C VSS C VSS C VSS} m6a
+        4 1.5 {D1 VSS X VSS D1 VSS X VSS D1} mirror
+        4 1.5 {VSS C VSS C VSS C VSS C VSS C VSS C VSS} m6b
         5 0.5 {C OUT C OUT C OUT C OUT C} m8
         1.6 0.5 {VD VSS} mnc
     } {
@@ -221,30 +221,30 @@ proc opamp {} {
     resistor 25 $xr 1.0
     rect m1 [expr {$xl - 0.13}] 1.0 [expr {$xl + 0.13}] 2.5
     hwire m1 $xl $xr 1.0 0.26
-    set xz [resistor 8 $xg(m6b) -0.5]
+    set xz [resistor 4 $xg(m6b) -0.5]
     foreach {x y} [list $xg(m8) 2.5 $xg(mnc) 1.0 $xg(m6b) -0.5 $xz -0.5] {stack 1 2 $x $y}
 
     # PMOS bias bank: MB and MBC in the middle, MT spread, M7 elsewhere. The dummies at
     # the ends have their gates above, where the source strips join them to VDD.
-    foreach e [list $eb $ea] middle {VCAS IBP} tail {{3 12} {2 11}} {
+    foreach e [list $eb $ea] middle {VCAS IBP} {
         set nets {}
-        for {set k 0} {$k < 15} {incr k} {
-            lappend nets VDD [expr {$k == 7 ? $middle : ($k in $tail ? "TAIL" : "OUT")}]
+        for {set k 0} {$k < 17} {incr k} {
+            lappend nets VDD [expr {$k == 8 ? $middle : ($k in {1 5 11 15} ? "TAIL" : "OUT")}]
         }
         lappend nets VDD
         set at [dict create OUT [expr {$e + 0.7}] TAIL [expr {$e + 1.6}] $middle [expr {$e + 2.5}]]
         lassign [fingers sg13_lv_pmos 4 1 $nets [expr {$x0 + 1.38}] $e 1 $at] xb yb
         fingers sg13_lv_pmos 4 1 {VDD VDD} $x0 [expr {$e + 4}] -1 {}
-        fingers sg13_lv_pmos 4 1 {VDD VDD} [expr {$x0 + 31 * 1.38}] [expr {$e + 4}] -1 {}
-        for {set i 0} {$i <= 32} {incr i} {
-            if {$i < 2 || $i > 30 || $i % 2} {vwire m1 [expr {$x0 + $i * 1.38}] [expr {$e + 3.7}] [expr {$e + 4.8}] 0.26}
+        fingers sg13_lv_pmos 4 1 {VDD VDD} [expr {$x0 + 35 * 1.38}] [expr {$e + 4}] -1 {}
+        for {set i 0} {$i <= 36} {incr i} {
+            if {$i < 2 || $i > 34 || $i % 2} {vwire m1 [expr {$x0 + $i * 1.38}] [expr {$e + 3.7}] [expr {$e + 4.8}] 0.26}
         }
-        tie n [expr {$x0 - 0.6}] [expr {$x0 + 44.76}] [expr {$e + 4.8}]
+        tie n [expr {$x0 - 0.6}] [expr {$x0 + 50.28}] [expr {$e + 4.8}]
         stack 1 3 [expr {$x0 - 0.3}] [expr {$e + 4.8}]
     }
     vwire m3 [expr {$x0 - 0.3}] [expr {$eb + 4.6}] [expr {$ea + 5.0}]
     pin VDD m3 [expr {$x0 - 0.3}] [expr {$ea + 4.8}] 0.4 0.4
-    rect nwell [expr {$x0 - 1.1}] [expr {$eb - 0.8}] [expr {$x0 + 45.3}] [expr {$ep + 5.8}]
+    rect nwell [expr {$x0 - 1.1}] [expr {$eb - 0.8}] [expr {$x0 + 50.82}] [expr {$ep + 10.8}]
 
     # input pair, ABBABAAB between dummies; A (M1, gate INN) has its gates above
     set at [dict create TAIL [expr {$ep + 1.0}] D1 [expr {$ep + 2.5}] X [expr {$ep + 4.0}]]
@@ -252,21 +252,21 @@ proc opamp {} {
     foreach device {A B B A B A A B} u {0 1 2 3 4 5 6 7} {
         set x [expr {$x0 + (1 + 2 * $u) * $p}]
         if {$device eq "A"} {
-            fingers sg13_lv_pmos 5 2 {TAIL D1 TAIL} $x [expr {$ep + 5}] -1 $at
+            fingers sg13_lv_pmos 10 2 {TAIL D1 TAIL} $x [expr {$ep + 10}] -1 $at
         } else {
-            fingers sg13_lv_pmos 5 2 {TAIL X TAIL} $x $ep 1 $at
+            fingers sg13_lv_pmos 10 2 {TAIL X TAIL} $x $ep 1 $at
         }
     }
-    hwire m1 [expr {$x0 + $p}] [expr {$x0 + 15 * $p}] [expr {$ep + 5.22}] 0.16
+    hwire m1 [expr {$x0 + $p}] [expr {$x0 + 15 * $p}] [expr {$ep + 10.22}] 0.16
     hwire m1 [expr {$x0 + 3 * $p}] [expr {$x0 + 17 * $p}] [expr {$ep - 0.22}] 0.16
-    fingers sg13_lv_pmos 5 2 {TAIL TAIL} $x0 $ep 1 $at
+    fingers sg13_lv_pmos 10 2 {TAIL TAIL} $x0 $ep 1 $at
     vwire m1 $x0 [expr {$ep - 0.3}] [expr {$ep + 0.5}] 0.26
-    fingers sg13_lv_pmos 5 2 {TAIL TAIL} [expr {$x0 + 17 * $p}] [expr {$ep + 5}] -1 $at
-    vwire m1 [expr {$x0 + 18 * $p}] [expr {$ep + 4.5}] [expr {$ep + 5.3}] 0.26
-    set top [expr {$ep + 6.5}]
+    fingers sg13_lv_pmos 10 2 {TAIL TAIL} [expr {$x0 + 17 * $p}] [expr {$ep + 10}] -1 $at
+    vwire m1 [expr {$x0 + 18 * $p}] [expr {$ep + 9.5}] [expr {$ep + 10.3}] 0.26
+    set top [expr {$ep + 11.5}]
     set xn [expr {$x0 + 8.5 * $p}]
-    stack 1 3 $xn [expr {$ep + 5.35}]
-    vwire m3 $xn [expr {$ep + 5.0}] $top
+    stack 1 3 $xn [expr {$ep + 10.35}]
+    vwire m3 $xn [expr {$ep + 10.0}] $top
     pin INN m3 $xn [expr {$top - 0.3}] 0.3 0.6
     set xp [expr {$x0 + 3.5 * $p}]
     stack 1 3 $xp [expr {$ep - 0.35}]
@@ -279,7 +279,7 @@ proc opamp {} {
     riser VCAS $xg(m8) [list 2.5 [expr {$eb + 2.5}]]
     riser VD $xg(mnc) [list 1.0 [expr {$en + 0.6}]]
     riser TAIL [expr {$x0 + 23.5}] [list [expr {$eb + 1.6}] [expr {$ea + 1.6}] [expr {$ep + 1.0}]]
-    set xo [expr {$x0 + 26.0}]
+    set xo [expr {$x0 + 46.0}]
     riser OUT $xo [list [expr {$en + 0.6}] [expr {$eb + 0.7}] [expr {$ea + 0.7}]] "" $top
     pin OUT m3 $xo [expr {$top - 0.3}] 0.3 0.6
     set xi [expr {$xb + 1.38}]
@@ -287,21 +287,19 @@ proc opamp {} {
     riser IBP $xi [list [expr {$ea + 2.5}]] [expr {$eb - 0.35}]
     pin IBP m3 $xi [expr {$eb + 0.3}] 0.3 0.6
 
-    # Miller capacitor: bottom plate OUT by a Metal5 tab to the bank's OUT track, top plate Z
-    # by a TopMetal1 tab below the plate to RZ
+    # Miller capacitor below the resistors: bottom plate OUT by a Metal5 tab down from the OUT
+    # riser, top plate Z by a TopMetal1 tab above the plate to RZ
     set plate [expr {$size(cc_side) + 1.2}]
-    set xc [expr {$x0 + 47.0 + $plate / 2.0}]
-    set yc [expr {$ea + 0.7 - 3.0}]
+    set xc [expr {$x0 + 44.5 + $plate / 2.0}]
+    set yc [expr {-3.0 - $plate / 2.0}]
     place [kit_cell cap_cmim [list w $size(cc_side) l $size(cc_side) wmax 75 lmax 75]] $xc $yc
-    set xt [expr {$x0 + 46.2}]
-    hwire m5 $xt [expr {$xc - $plate / 2.0 + 1.0}] [expr {$ea + 0.7}] 1.0
-    stack 2 5 $xt [expr {$ea + 0.7}]
-    track OUT [expr {$ea + 0.7}] $xt
-    set yz [expr {$yc - $plate / 2.0 - 1.4}]
-    vwire m6 $xc $yz [expr {$yc - $plate / 2.0 + 2.0}] 1.64
+    vwire m5 $xo [expr {$yc + $plate / 2.0 - 1.0}] [expr {$en + 0.6}] 1.0
+    stack 2 5 $xo [expr {$en + 0.6}]
+    set yz [expr {$yc + $plate / 2.0 + 1.4}]
+    vwire m6 $xc [expr {$yc + $plate / 2.0 - 2.0}] $yz 1.64
     via 5 $xc $yz
     stack 2 5 $xc $yz
-    vwire m2 $xc -0.5 $yz
+    vwire m2 $xc $yz -0.5
     hwire m2 $xz $xc -0.5
     lines
 }
@@ -711,7 +709,7 @@ proc sub {name port dx dy} {
 }
 
 snap internal
-resistors {25 8}
+resistors {25 4}
 opamp
 ref_array [offset_array]
 start cdc_int1
@@ -795,8 +793,8 @@ box [snapped [expr {$xt + 4.0}]] [snapped [expr {$ytop - 1.0}]] [snapped [expr {
 label TOP FreeSans 0.3 0 0 0 c m7
 
 # op-amp 1 at the right, under both buses
-set xop 285.0
-set yop [expr {$yblock - 30.5}]
+set xop 278.0
+set yop [expr {$yblock - 35.5}]
 place cdc_opamp1 $xop $yop
 foreach {net y} [list SUM $ysum V1 $yv1] port {INN OUT} x {11.6 26.0} {
     lassign [sub cdc_opamp1 $port $xop $yop] xa ya
@@ -823,9 +821,9 @@ vwire m3 [expr {$xop - 1.0}] 3.0 $y 0.4
 via 3 [expr {$xop - 1.0}] 3.0
 lassign [sub cdc_opamp1 IBP $xop $yop] x y
 via 3 $x $y
-vwire m4 $x [expr {$yop - 2.5}] $y
-hwire m4 $x $xend [expr {$yop - 2.5}]
-pin IBP m4 [expr {$xend - 0.3}] [expr {$yop - 2.5}] 0.6 0.3
+vwire m4 $x [expr {$yop - 37.0}] $y
+hwire m4 $x $xend [expr {$yop - 37.0}]
+pin IBP m4 [expr {$xend - 0.3}] [expr {$yop - 37.0}] 0.6 0.3
 
 # capacitor row and its buses; CS1B and CS1T come down the left end to the switches
 set yrow [expr {$ysum + 3.0}]

@@ -28,32 +28,33 @@ N -620 -260 -540 -260 {lab=IBP}
 N -540 -260 -480 -260 {lab=IBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MT
 l=1u
-w=32u
-ng=8
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=IBP}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l3 lab=VDD}
-T {4 x MB, 20 uA tail} 40 -400 0 0 0.2 0.2 {}
+T {8 x MB, 40 uA tail, a mirror of twice} 40 -420 0 0 0.2 0.2 {}
+T {the area at the same density} 40 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1
 l=2u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 1 {name=M2
 l=2u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -200 0 1 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l5 lab=VDD}
-T {weak inversion for gm,} -520 -160 0 0 0.2 0.2 {}
-T {L 2u for gain and matching} -520 -140 0 0 0.2 0.2 {}
+T {wide for gm at 20 uA a side,} -520 -160 0 0 0.2 0.2 {}
+T {L 2u keeps it saturated at ff 85 C} -520 -140 0 0 0.2 0.2 {}
 T {same as M1} 230 -160 0 0 0.2 0.2 {}
 N 20 -310 20 -260 {lab=TAIL}
 N -180 -260 20 -260 {lab=TAIL}
@@ -67,23 +68,23 @@ C {sg13g2_pr/cap_cpara.sym} 60 -230 0 0 {name=CWT model=cparasitic C=3f spicepre
 C {devices/lab_pin.sym} 60 -200 0 0 {name=l6 lab=VSS}
 T {TAIL wire load 3 fF} -120 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 1 {name=M3
-l=1u
-w=5u
-ng=1
+l=1.5u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=M4
-l=1u
-w=5u
-ng=1
+l=1.5u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l8 lab=VSS}
-T {L 1u keeps D1 low, so the pair} -560 240 0 0 0.2 0.2 {}
-T {stays saturated at ss -40 C} -560 260 0 0 0.2 0.2 {}
+T {area for 1.2 mV of offset, and 1.5 uA} -560 240 0 0 0.2 0.2 {}
+T {per square keeps D1 low for the pair} -560 260 0 0 0.2 0.2 {}
 T {same as M3} 200 240 0 0 0.2 0.2 {}
 N -180 -170 -180 70 {lab=D1}
 N -180 70 -180 120 {lab=D1}
@@ -105,25 +106,25 @@ C {devices/lab_pin.sym} 260 60 0 0 {name=l10 lab=VSS}
 T {estimated wire load} 200 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 -90 2 0 {name=RZ
 w=0.5u
-l=8u
+l=4u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 N 340 0 340 -60 {lab=X}
-T {RZ 4.3 kOhm, zero for PM,} 120 -110 0 0 0.2 0.2 {}
+T {RZ 2.2 kOhm, zero for PM,} 120 -110 0 0 0.2 0.2 {}
 T {plateau gm1 Rz below 1 in phi1} 120 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -120 3 0 {name=CC
 model=cap_cmim
-w=20u
-l=20u
+w=30u
+l=30u
 m=1
 spiceprefix=X}
 N 340 -120 370 -120 {lab=Z}
 N 430 -120 720 -120 {lab=OUT}
-T {CC 0.6 pF, loop bandwidth} 380 -200 0 0 0.2 0.2 {}
-T {about 20 MHz in phi2} 380 -180 0 0 0.2 0.2 {}
+T {CC 1.35 pF, loop bandwidth} 380 -200 0 0 0.2 0.2 {}
+T {about 18 MHz in phi2} 380 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M7
 l=1u
 w=192u
@@ -144,14 +145,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l13 lab=VSS}
 T {cascode, raises second-stage gain} 780 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M6
-l=1u
-w=60u
-ng=12
+l=1.5u
+w=96u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l14 lab=VSS}
-T {12 x M4 at the mirror's length and} 800 300 0 0 0.2 0.2 {}
+T {6 x M4 at the mirror's length and} 800 300 0 0 0.2 0.2 {}
 T {current density, so V(X) = V(D1)} 800 320 0 0 0.2 0.2 {}
 T {at every corner} 800 340 0 0 0.2 0.2 {}
 N 600 0 600 300 {lab=X}
