@@ -21,13 +21,13 @@ only, the block meets its loop rows at every corner:
    * - opamp1_gain (opamp1_loop, every corner)
      - >= 60 dB
      - 62.6 dB (fast)
-     - 62.6 dB (fast)
-     - 62.2 dB (fast)
+     - 64.9 dB (fast)
+     - 64.7 dB (fast)
    * - opamp1_pm, worse phase (opamp1_loop, every corner)
      - >= 55 deg
      - 69.4 deg (fast, phi2)
-     - 66.1 deg (fast, phi1)
-     - 65.7 deg (fast, phi1)
+     - 62.1 deg (fast, phi1)
+     - 59.0 deg (fast, phi1)
    * - sense_capacitance (int1_sense, every corner)
      - <= 10 fF
      - 5.1 fF (slow)
@@ -37,13 +37,15 @@ only, the block meets its loop rows at every corner:
      - <= 0.1 %
      - 0.19 % (-40 C)
      - 0.28 % (-40 C)
-     - 0.27 % (-40 C), missed
+     - 0.46 % (-40 C), missed
 
 The schematic columns are ``signoff sim`` with ``--schematic``: without wire loads is the
 netlist that LVS compares, and with estimated wire loads is the block's own netlists with their
-cap_cpara loads, as simulated before the layout existed. There the loop figures come from the
-earlier loop bench with a Tian probe at the op-amp output. The settling row was already missed
-on the schematic, and it stands in the pending list.
+cap_cpara loads, as simulated before the layout existed. The column without wire loads and the
+settling figure with wire loads are of op-amp 1 before the resize in the note "Op-amp 1 offset
+spread and gain over mismatch", and their loop figures come from the earlier loop bench with a
+Tian probe at the op-amp output. The settling row was already missed on the schematic, and it
+stands in the pending list.
 
 One conversion at typical and span 0.5 on the extracted block reads 0.65 % FS against the 2 %
 row (conversion, typical, span 0.5, extracted). The other conversions were not run on the
@@ -152,34 +154,33 @@ about 50 kHz the bench gives A beta, and the DC figure is the open-loop gain A.
      - slow
      - fast
    * - gain_db
-     - 65.6
      - 67.3
-     - 62.2
+     - 68.7
+     - 64.7
    * - pm_phi2_deg
-     - 70.8
-     - 72.0
-     - 68.2
+     - 68.9
+     - 70.6
+     - 65.8
    * - pm_phi1_deg
-     - 75.1
-     - 81.3
-     - 65.7
+     - 68.0
+     - 74.3
+     - 59.0
    * - ugf_phi2_mhz
-     - 19.4
-     - 15.2
-     - 23.5
+     - 17.7
+     - 13.8
+     - 21.7
    * - ugf_phi1_mhz
-     - 47.5
-     - 35.4
-     - 58.0
+     - 38.6
+     - 29.4
+     - 47.0
    * - beta_phi2 at 100 kHz
-     - 0.550
-     - 0.552
-     - 0.548
+     - 0.543
+     - 0.546
+     - 0.540
 
-Settling at slow, extracted, reads 0.27 % at -40 C and 0.18 % at 85 C. These two runs are the
-settling deck as signoff writes it for the slow corner, run in ngspice with the extracted
-netlist of the signed-off layout. The largest error is the rising step of span 0 with y = +1 in
-both cases, as on the schematic.
+Settling at slow, extracted, reads 0.46 % at -40 C and 0.18 % at 85 C (settling, slow). The
+largest error is the rising step of span 0 with y = +1 at -40 C and the step of span 1 with
+y = +1 at 85 C.
 
 Planted fault
 -------------
@@ -201,10 +202,10 @@ Cost of extraction
      - Extracted
    * - MOS, cap_cmim, rppd
      - 154, 92, 2
-     - 265, 148, 3
+     - 289, 148, 3
    * - wiring capacitors
      - none
-     - 956, 1599 fF in all (cdc_int1.wiring_fF)
+     - 949, 1675 fF in all (cdc_int1.wiring_fF)
    * - ngspice time of settling at slow, -40 C, one core
      - 150 s
      - 199 s
