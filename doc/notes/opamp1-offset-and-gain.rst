@@ -82,8 +82,7 @@ and read -25 dB at sample 31. Where it converged, it agreed with the swept bench
 (62.57 and 62.56 dB at sample 1, 62.03 dB at sample 21).
 
 The supply current of op-amp 1 with its bias diodes (idd_ua of opamp1_loop) rises by the four
-extra tail units. The analog power of the conversion at fast, span 1, 1.32 V went from 576 to
-632 uW.
+extra tail units.
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +161,57 @@ The sign of the error follows where the recovery from the overshoot stands at th
 no pair of values mends it, and a larger Rz breaks the phi1 margin. The cause is the dip itself
 (design review, F4), and the row stays open.
 
-Reading at fast
----------------
+Reading
+-------
 
-One conversion at fast, span 1, 1.32 V, reads 1.32% FS against 0.87% FS with the earlier
-op-amp (conversion, integrator 1 extracted), both within the 2% FS row. The charge bench at fast, span 0, predicts -0.51% FS against -0.21% FS before (int1_charge,
-extracted). The error of a cycle moved from -13.0 to -21.0 fF for y = +1 and from -7.4 to
--14.7 fF for y = -1. Most of that is the offset part, because the summing node at the end of
-phi2 moved from -0.51 to +0.21 mV and the offset term from +3.7 to -1.5 fF. The offset trim
-removes this part.
+The reading before trim is worse at every corner, and still within the 2% FS row. One conversion
+at span 1 was run at each corner (conversion, integrator 1 extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earlier op-amp
+     - Present op-amp
+     - Analog power, earlier and present
+   * - typical, 1.2 V
+     - 1.18% FS
+     - 1.28% FS
+     - 347 and 380 uW
+   * - slow, 1.08 V
+     - 0.63% FS
+     - 0.94% FS
+     - 190 and 207 uW
+   * - fast, 1.32 V
+     - 0.87% FS
+     - 1.32% FS
+     - 576 and 632 uW
+
+The charge bench at span 0 gives the same trend (int1_charge, extracted). Most of the change is
+the op-amp offset, because the summing node at the end of phi2 now sits 0.46 to 0.72 mV higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Summing node, earlier and present
+     - Offset term, earlier and present
+     - Error of a y = +1 cycle, earlier and present
+     - Predicted reading, earlier and present
+   * - typical
+     - -0.25 and +0.34 mV
+     - +2.0 and -2.8 fF
+     - -22.4 and -29.0 fF
+     - -0.53 and -0.77% FS
+   * - slow
+     - -0.26 and +0.20 mV
+     - +2.3 and -1.8 fF
+     - -19.8 and -24.6 fF
+     - -0.74 and -0.95% FS
+   * - fast
+     - -0.51 and +0.21 mV
+     - +3.7 and -1.5 fF
+     - -13.0 and -21.0 fF
+     - -0.21 and -0.51% FS
+
+The offset trim removes this part. What remains is 0.7 to 2.7 fF a cycle.
