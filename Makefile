@@ -128,7 +128,7 @@ clean:
 INT1_CELLS := cdc_opamp1 cdc_tg cdc_offset_array cdc_ref_array
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png sheet-png
 
 layout: build/layout/cdc_int1.gds build/layout/cdc_int1.spice
 
@@ -149,3 +149,11 @@ test: layout
 layout-png: build/layout/cdc_int1.gds
 	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp \
 	    -rd png=doc/cdc_int1_layout.png -rd width=1000 -r layout/picture.py
+
+# The picture of op-amp 1's sheet in doc/ is generated, and committed with this rule. It needs
+# rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
+sheet-png: xschem/cdc_opamp1.sch
+	@mkdir -p build/sheet $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -q -x --svg --plotfile $(abspath build/sheet/cdc_opamp1.svg) $<
+	rsvg-convert -w 1600 -b black build/sheet/cdc_opamp1.svg -o build/sheet/cdc_opamp1.png
+	magick build/sheet/cdc_opamp1.png -trim +repage -bordercolor black -border 20 doc/cdc_opamp1.png
