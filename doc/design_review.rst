@@ -165,10 +165,13 @@ schematic before the repair.
        +1.2 mV at slow), because the output device ran at another length and current density
        than the mirror it copies. +16.6 fF a cycle at fast.
      - major
-     - M3/M4 5 um / 1 um and M6 twelve of the same devices (60 um / 1 um), so M6 copies the
-       mirror exactly.
-     - int1_charge at every corner prints the offset part. It is now -3.0, -3.2 and -1.0 fF at
-       typical, slow and fast (table in the error budget).
+     - M6 is made of devices of the mirror's length and width, so it copies the mirror at
+       every corner. First M3/M4 5 um / 1 um with M6 twelve of them, now M3/M4 16 um / 1.5 um
+       with M6 six of them (96 um / 1.5 um), for the offset spread (note "Op-amp 1 offset
+       spread and gain over mismatch").
+     - int1_charge at every corner prints the offset part. With the 5 um / 1 um mirror it was
+       -3.0, -3.2 and -1.0 fF at typical, slow and fast (table in the error budget). With the
+       present sizes the summing node ends phi2 0.46 to 0.72 mV higher, as the note gives.
    * - F2
      - Switch injection and the fixed capacitance at SENSE added +18 fF at typical and +29 fF
        at fast.
