@@ -260,6 +260,20 @@ What is left
   66 dB budget and above the 60 dB row. The leaky-integrator term of the budget grows from 0.08
   to about 0.12% FS.
 
+Later changes
+-------------
+
+Two changes came after the tables above, and the charge bench was not run again at every
+corner for them.
+
+- Op-amp 1 was resized for its offset spread (note "Op-amp 1 offset spread and gain over
+  mismatch"). Its summing node now ends phi2 0.46 to 0.72 mV higher, which raises the offset
+  term, and one conversion at span 1 per corner read 1.28, 0.94 and 1.32% FS at typical, slow
+  and fast against 1.18, 0.63 and 0.87% FS before (integrator 1 extracted).
+- The sensor's switch from VREF went from 2 to 2.5 um fingers (note "Sensor series
+  resistance"). At typical, span 1, the y = +1 cycles now lose -27.1 fF against -28.2 fF before
+  (int1_charge, schematic), and SENSE carries 9.2 to 9.4 fF (int1_sense, extracted).
+
 Offset range
 ------------
 
