@@ -271,7 +271,7 @@ corner for them.
   term, and one conversion at span 1 per corner read 1.28, 0.94 and 1.32% FS at typical, slow
   and fast against 1.18, 0.63 and 0.87% FS before (integrator 1 extracted).
 - The sensor's switch from VREF went from 2 to 2.5 um fingers (note "Sensor series
-  resistance"). At typical, span 1, the y = +1 cycles now lose -27.1 fF against -28.2 fF before
+  resistance"). At typical, span 1, the error of the y = +1 cycles went from -28.2 to -27.1 fF with the earlier op-amp
   (int1_charge, schematic), and SENSE carries 9.2 to 9.4 fF (int1_sense, extracted).
 
 Offset range
