@@ -270,9 +270,9 @@ corner for them.
   mismatch"). Its summing node now ends phi2 0.46 to 0.72 mV higher, which raises the offset
   term, and one conversion at span 1 per corner read 1.28, 0.94 and 1.32% FS at typical, slow
   and fast against 1.18, 0.63 and 0.87% FS before (integrator 1 extracted).
-- The sensor's switch from VREF went from 2 to 2.5 um fingers (note "Sensor series
-  resistance"). At typical, span 1, the error of the y = +1 cycles went from -28.2 to -27.1 fF with the earlier op-amp
-  (int1_charge, schematic), and SENSE carries 9.2 to 9.4 fF (int1_sense, extracted).
+- The sensor's switch from VREF went from 2 to 2.5 um fingers (note "Sensor series resistance").
+  At typical, span 1, the error of the y = +1 cycles went from -28.2 to -27.1 fF with the earlier
+  op-amp (int1_charge, schematic), and SENSE carries 9.2 to 9.4 fF (int1_sense, extracted).
 
 Offset range
 ------------
