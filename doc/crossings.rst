@@ -38,40 +38,40 @@ are the same case.
      - slow_bcs
      - fast_wcs
    * - bias_startup (bias_startup, at most 5)
-     - 0.09497 us
-     - 0.1031 us
-     - 0.05564 us
-     - 0.1231 us
-     - 0.09165 us
-     - 0.08715 us
+     - 0.09207 us
+     - 0.1006 us
+     - 0.0545 us
+     - 0.1242 us
+     - 0.09252 us
+     - 0.0847 us
    * - enable_wait_startup (bias_startup, at most 0.78)
-     - 0.1692 us
-     - 0.1481 us
-     - 0.1136 us
-     - 0.1881 us
-     - 0.1516 us
-     - 0.1422 us
+     - 0.1847 us
+     - 0.1656 us
+     - 0.1247 us
+     - 0.2042 us
+     - 0.1667 us
+     - 0.1547 us
    * - opamp1_gain (opamp1_loop, at least 60)
-     - 67.34 dB
-     - 58.11 dB, missed
      - 68.67 dB
-     - 60.7 dB
-     - 66.14 dB
-     - 64.8 dB
+     - 60.51 dB
+     - 69.91 dB
+     - 63.04 dB
+     - 67.61 dB
+     - 66.44 dB
    * - opamp1_pm (opamp1_loop, at least 55)
-     - 71.94 deg
-     - 65.88 deg
-     - 67.41 deg
-     - 73.07 deg
-     - 66.91 deg
-     - 74.27 deg
+     - 70.61 deg
+     - 58.31 deg
+     - 62.19 deg
+     - 70.38 deg
+     - 62.51 deg
+     - 71.86 deg
    * - opamp2_pm (opamp2_loop, at least 45)
-     - 62.03 deg
+     - 61.83 deg
      - 54.46 deg
      - 56.01 deg
-     - 62.36 deg
+     - 62.14 deg
      - 56.55 deg
-     - 60.93 deg
+     - 60.75 deg
    * - comparator_decision (comparator, at most 20)
      - 0.935 ns
      - 0.4157 ns
@@ -101,20 +101,20 @@ are the same case.
      - 94.83 ns
      - 95.23 ns
    * - dac_symmetry (dac, at most 0.1)
-     - 0.03712 %
-     - 0.1142 %, missed
-     - 0.1474 %, missed
-     - 0.03667 %
-     - 0.05739 %
-     - 0.007739 %
+     - 0.00905 %
+     - 0.007983 %
+     - 0.008283 %
+     - 0.009369 %
+     - 0.01272 %
+     - 0.005654 %
    * - int1_settling (settling, at most 0.1)
-     - 0.2775 %, missed
-     - 0.05662 %
-     - 0.03111 %
-     - 0.2775 %, missed
-     - 0.0784 %
-     - 0.0616 %
+     - 0.4835 %, missed
+     - 0.08338 %
+     - 0.05164 %
+     - 0.4835 %, missed
+     - 0.1126 %, missed
+     - 0.09084 %
 
-Misses: opamp1_gain at fast_hot_low, dac_symmetry at fast_hot_low, dac_symmetry at fast_cold, int1_settling at slow, int1_settling at slow_hot.
+Misses: int1_settling at slow, int1_settling at slow_hot, int1_settling at slow_bcs.
 
 Runs that printed no row: none.
