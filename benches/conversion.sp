@@ -36,8 +36,12 @@ xrs sense sensor_cap 0 rppd w=1e-6 l={lsense}
 xcp sense 0 cap_cmim w={wpar} l={wpar}
 
 * CLOCK AND CONTROL PINS
+* The kit inverter takes the clock source through 0.3 ns of RC. Runs at fast stopped 0.3 to
+* 0.4 ns into a rising edge of the bare 1 ns ramp, where this inverter switches.
 vclk clk_src 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-xclk clk clk_src vddb 0 sg13g2_inv_1
+rclk clk_src clk_rc 1k
+cclk clk_rc 0 0.3p
+xclk clk clk_rc vddb 0 sg13g2_inv_1
 vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_src rst_n 1k
 ren vddb en 1k
@@ -88,19 +92,41 @@ xbo2 park2 park2_a vddd 0 sg13g2_buf_2
 * match. The arrays are counted from their units at nominal codes (OFFSET 29: fixed part
 * of four 19.1 um plates and 29 units of 5.42 um; GAIN 7: two 19.27 um plates and 7
 * units of 3.48 um); tests/test_arrays.py holds these counts to the schematics.
+* Each replica's current is copied into a 1 pF integrating capacitor, whose volts are the
+* charge in pC. It shares the replica's integration formula and steps, so the charge is
+* exact, where the integral of the current over the timepoints read 0.4 to 0.7% high and
+* moved with the solver's step choice at the corners of the VREF step.
 vstep step 0 pwl(0 0 0.6u 0 0.61u {vref})
 vcx_meas step cx_top 0
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
+fcx 0 cx_charge vcx_meas 1
+ccx cx_charge 0 1p
+rcx cx_charge 0 1T
 vcp_meas step cp_top 0
 xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
+fcp 0 cp_charge vcp_meas 1
+ccp cp_charge 0 1p
+rcp cp_charge 0 1T
 vfo_meas step fo_top 0
 xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
+ffo 0 fo_charge vfo_meas 1
+cfo fo_charge 0 1p
+rfo fo_charge 0 1T
 vuo_meas step uo_top 0
 xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
+fuo 0 uo_charge vuo_meas 1
+cuo uo_charge 0 1p
+ruo uo_charge 0 1T
 vfr_meas step fr_top 0
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
+ffr 0 fr_charge vfr_meas 1
+cfr fr_charge 0 1p
+rfr fr_charge 0 1T
 vur_meas step ur_top 0
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
+fur 0 ur_charge vur_meas 1
+cur ur_charge 0 1p
+rur ur_charge 0 1T
 .csparam vref_v={vref}
 .csparam vdd_v={vdd}
 .csparam t_stop={1u+(wait+1+128*frames+1)*period}
@@ -114,23 +140,23 @@ set num_threads=1
 * retries a run that stops with 'timestep too small' with gear (note "Conversion run
 * time").
 set xtrtol=7
-option method=trap reltol=3e-4
+option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11
 save clk bit park2
-save i(vcx_meas) i(vcp_meas) i(vfo_meas) i(vuo_meas) i(vfr_meas) i(vur_meas)
+save cx_charge cp_charge fo_charge uo_charge fr_charge ur_charge
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
 tran 5n $&t_stop
 
-* kit capacitances, charge over the VREF step
-meas tran q_cx integ i(vcx_meas) from=0.55u to=0.75u
-meas tran q_cp integ i(vcp_meas) from=0.55u to=0.75u
-meas tran q_fo integ i(vfo_meas) from=0.55u to=0.75u
-meas tran q_uo integ i(vuo_meas) from=0.55u to=0.75u
-meas tran q_fr integ i(vfr_meas) from=0.55u to=0.75u
-meas tran q_ur integ i(vur_meas) from=0.55u to=0.75u
-let cx_ff = abs(q_cx) / vref_v * 1e15
-let cp_ff = abs(q_cp) / vref_v * 1e15
-let coff_ff = (4 * abs(q_fo) + 29 * abs(q_uo)) / vref_v * 1e15
-let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e15
+* kit capacitances, charge in pC after the VREF step
+meas tran q_cx find v(cx_charge) at=0.75u
+meas tran q_cp find v(cp_charge) at=0.75u
+meas tran q_fo find v(fo_charge) at=0.75u
+meas tran q_uo find v(uo_charge) at=0.75u
+meas tran q_fr find v(fr_charge) at=0.75u
+meas tran q_ur find v(ur_charge) at=0.75u
+let cx_ff = abs(q_cx) / vref_v * 1e3
+let cp_ff = abs(q_cp) / vref_v * 1e3
+let coff_ff = (4 * abs(q_fo) + 29 * abs(q_uo)) / vref_v * 1e3
+let cref_ff = (2 * abs(q_fr) + 7 * abs(q_ur)) / vref_v * 1e3
 echo "vdd_v = $&vdd_v"
 echo "cx_ff = $&cx_ff"
 echo "cp_ff = $&cp_ff"
@@ -161,6 +187,6 @@ echo "analog_uw = $&analog_uw"
 echo "interface_uw = $&interface_uw"
 
 wrdata conversion.dat v(clk) v(bit) v(park2)
-rusage time
+rusage time traniter tranpoints accept rejected
 .endc
 .end

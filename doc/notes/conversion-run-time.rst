@@ -46,6 +46,9 @@ Changes
   limit. trtol stays at 7. A run that stops with "timestep too small" is run again with gear at
   reltol = 1e-4 and a 2 ns step limit, then also with trtol = 1, and the number of attempts is
   printed.
+- The bench's clock inverter takes the clock source through 0.3 ns of RC, and the trapezoidal
+  runs converge at vntol = 1e-5 and abstol = 1e-11 (section "Clock input RC and tolerances").
+- The bench reads the kit capacitances from integrating capacitors (section "Kit capacitances").
 
 The clock generator rows hold on the schematic (run ``clockgen``).
 
@@ -224,6 +227,10 @@ on a slow ramp just before a regenerative edge, the restoring inverter after the
 at typical and the bench's clock inverter at fast. The next step then failed down to the minimum
 step. A Newton limit of itl4 = 100 stopped at the same time in both cases.
 
+A conversion at fast, 1.32 V, span 1 with integrator 1 extracted stopped with trap at 8.20 us and
+with gear at 10.94 us, 0.37 and 0.30 ns after the clock source began a rising edge. Both are
+inside that source's 1 ns ramp, where the bench's clock inverter switches.
+
 Full conversions
 ----------------
 
@@ -277,18 +284,176 @@ conversions run at once. The timepoints are the accepted ones.
      - 4149
      - 0.54
 
+Clock input RC and tolerances
+-----------------------------
+
+The bench's clock inverter now takes the clock source through 1 kOhm and 0.3 pF. CLK keeps the
+kit inverter as its driver, so the modulator sees the same edges, 0.27 ns later. The trapezoidal
+runs converge at vntol = 1e-5 and abstol = 1e-11 instead of the defaults of 1e-6 and 1e-12. The
+retries with gear keep the RC and go back to the default tolerances.
+
+Each setting was run on the 12 us cut run at typical, span 0.5, schematic, and compared with the
+former setting as in section "Solver settings" over all 56 cycles after reset (the 8-cycle wait
+and 47 frame cycles). The Newton iterations and timepoints do not depend on load. CPU times are
+given only for runs that overlapped the reference run (the former setting, 177 s), on a machine
+that carried six to eight ngspice runs on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trap, reltol 3e-4, 5 ns)
+     - CPU (s)
+     - Timepoints
+     - Newton iterations
+     - Bits
+     - Largest V1 difference (mV)
+     - Largest V2 difference (mV)
+   * - trtol 7 (former)
+     - 177
+     - 17145
+     - 104372
+     - reference
+     - reference
+     - reference
+   * - RC, trtol 7
+     -
+     - 17675
+     - 99651
+     - all equal
+     - 0.013
+     - 0.12
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 7 (kept)
+     - 152
+     - 17643
+     - 97172
+     - all equal
+     - 0.020
+     - 0.09
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 8
+     - 162
+     - 16533
+     - 93247
+     - all equal
+     - 0.012
+     - 0.23
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 10
+     -
+     - 14986
+     - 88402
+     - all equal
+     - 0.045
+     - 1.44
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 7, 10 ns step limit
+     - stopped at 6.15 us
+     -
+     -
+     -
+     -
+     -
+
+The kept setting started 2.5 minutes after the reference, so its CPU time carries more of the
+load difference than its 7% fewer Newton iterations would give. At trtol 10, V2 drifted away from
+the reference by about 0.03 mV a cycle, and a whole conversion at typical, span 0.5 with
+integrator 1 extracted stopped at 21.59 us, 3.9 ns after a falling edge of the clock source,
+among the delayed phases of the clock generator. It was not kept.
+
+Whole conversions with the kept setting, against the former setting on the same tree. CPU time is
+ngspice's analysis time, and for three attempts it is their sum. The timepoints are the accepted
+ones of the last attempt. The schematic pair at typical was started together. The extracted runs
+at typical were not, and the kept one ran at the higher load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Setting
+     - CPU (s)
+     - Timepoints
+     - Newton iterations
+     - Attempts
+     - D
+     - error_pct (% FS)
+   * - typical, 1.2 V, span 0.5, schematic
+     - former
+     - 438
+     - 40552
+     - 247464
+     - 1
+     - 4144
+     - 0.344
+   * - typical, 1.2 V, span 0.5, schematic
+     - kept
+     - 416
+     - 41735
+     - 230572
+     - 1
+     - 4144
+     - 0.370
+   * - typical, 1.2 V, span 0.5, integrator 1 extracted
+     - former
+     - 569
+     - 39148
+     - 236443
+     - 1
+     - 4051
+     - 0.795
+   * - typical, 1.2 V, span 0.5, integrator 1 extracted
+     - kept
+     - 668
+     - 40386
+     - 220180
+     - 1
+     - 4051
+     - 0.792
+   * - fast, 1.32 V, span 1, integrator 1 extracted
+     - former
+     - 2290 (169, 416, 1705)
+     - 145753
+     - 620565
+     - 3
+     - 7234
+     - 0.815
+   * - fast, 1.32 V, span 1, integrator 1 extracted
+     - kept
+     - 686
+     - 39117
+     - 229480
+     - 1
+     - 7234
+     - 0.819
+
+Every bit of the extracted conversion at typical equals the former one. The changes of
+error_pct come from the kit capacitances alone (next section). At fast the former setting
+stopped with trap and with gear and finished only with trtol = 1, while the kept one finished on
+its first attempt with the same word.
+
+Kit capacitances
+----------------
+
+The bench read each replica's charge as the integral of its meter current over the timepoints.
+On a deck that holds only the replicas at typical, this read 0.63 to 0.66% high with the bench's
+setting and 0.43% high with gear at reltol 1e-4, against an AC analysis of the same capacitors,
+and came within 0.005% only with a 10 ps step limit. The error depends on the step lengths at the
+corners of the VREF step. In the conversion the four capacitances read 0.92 to 0.94% high, and
+the differences between them left ratio_kit at -0.00275 against -0.00328 from the AC values. At
+trtol 10 with the looser tolerances it read -0.00483, which alone moved error_pct by 0.10% FS.
+
+Each meter's current now also drives a 1 pF capacitor through a current-controlled current source
+(gain 1, with 1 TOhm to ground for the operating point). Both capacitors carry the same current at
+every timepoint and are integrated by the same formula, so the integrating capacitor holds the
+replica's charge exactly. On the replica deck the bench's setting, gear and the 10 ps run all read
+3000.000, 550.271 and 18.7224 fF, equal to the AC values. In the conversions ratio_kit now reads
+-0.0032848 at typical, span 0.5, and 0.792902 at fast, span 1, against -0.0032818 and 0.792901
+from AC, which differ only by the rounding of the printed capacitances.
+
 What is left
 ------------
 
-- A conversion at typical takes 388 s, still above the 360 s budget, where the former setting took
-  896 s. None of the six conversions stopped.
-- Spans 0 and 1 were not run with these settings.
-- A larger trtol or a reltol of 1e-3 would be faster but stops. The way past the stops is a
-  smaller step ahead of the regenerative edges, which ngspice gives only through the global step
-  limit.
-- The bench's clock inverter is one of the places where the runs stop. With 0.3 ns of RC
-  between the clock source and that inverter, trap at reltol = 1e-3 ran a whole conversion at
-  typical, 1.0 V, span 1 in 358 s of analysis time on a loaded machine, against 578 s for the
-  bench's setting in the same batch. Its word was 7218 against 7220, and its bits differed from
-  the second frame cycle on, so it was not kept. The same RC with the bench's own setting kept
-  every bit and took 547 s, within the load noise of that batch.
+- A conversion at typical, span 0.5, schematic took 416 s with the kept setting against 438 s
+  for the former one started at the same time, 5% less CPU time and 7% fewer Newton iterations.
+  Scaled to the 388 s that the former setting took with three runs at once, that is about 369 s,
+  still above the 360 s budget.
+- trtol 8 saves 11% of the Newton iterations on the cut run with the same bits. Whole conversions
+  with it were not finished.
+- Spans 0 and 1 at typical, the slow corner and the 1.0 V runs were not run with the kept setting.
+- The dac and int1_charge benches integrate meter currents in the same way and were not changed.
