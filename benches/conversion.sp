@@ -135,11 +135,11 @@ rur ur_charge 0 1T
 set num_threads=1
 * SOLVER
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
-* xtrtol keeps the default of 7. Trapezoidal integration at reltol 3e-4 lands closer to a
-* tight gear run than gear at 1e-4 does, in half the time. The conversion command
-* retries a run that stops with 'timestep too small' with gear (note "Conversion run
-* time").
-set xtrtol=7
+* xtrtol sets it. 8 saves a tenth of the Newton iterations against the default of 7, and
+* 10 stopped at typical. Trapezoidal integration at reltol 3e-4 lands closer to a tight
+* gear run than gear at 1e-4 does, in half the time. The conversion command retries a run
+* that stops with 'timestep too small' with gear (note "Conversion run time").
+set xtrtol=8
 option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11
 save clk bit park2
 save cx_charge cp_charge fo_charge uo_charge fr_charge ur_charge

@@ -101,11 +101,12 @@ OPTIONS = {"frames": "SIGNOFF_FRAMES", "cextra": "SIGNOFF_CEXTRA", "rsense": "SI
 
 # A run that stops with 'timestep too small' stops at the same point whenever it is rerun
 # with the same settings, so each retry changes the method or the step control: gear at
-# reltol 1e-4 with a 2 ns step limit and the default vntol and abstol, then also the
-# XSPICE default trtol of 1. Both are slower.
-GEAR = {"option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11": "option method=gear reltol=1e-4",
+# reltol 1e-4 with a 2 ns step limit, trtol 7 and the default vntol and abstol, then also
+# the XSPICE default trtol of 1. Both are slower.
+GEAR = {"set xtrtol=8": "set xtrtol=7",
+        "option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11": "option method=gear reltol=1e-4",
         "tran 5n $&t_stop": "tran 2n $&t_stop"}
-SOLVERS = [{}, GEAR, {**GEAR, "set xtrtol=7": "* trtol left at 1"}]
+SOLVERS = [{}, GEAR, {**GEAR, "set xtrtol=8": "* trtol left at 1"}]
 
 
 def simulate(folder, header, netlist, span, options=None):

@@ -146,9 +146,9 @@ def test_a_stopped_run_is_retried_with_other_settings(tmp_path, monkeypatch):
     monkeypatch.setattr(conversion.logic, "place", lambda folder: None)
     assert conversion.simulate(tmp_path, "/h.sp", "/n.sp", 0.5) == ("log", 2)
     assert "option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11" in decks[0]
-    assert "tran 5n $&t_stop" in decks[0]
+    assert "tran 5n $&t_stop" in decks[0] and "set xtrtol=8" in decks[0]
     assert "option method=gear reltol=1e-4\n" in decks[1] and "tran 2n $&t_stop" in decks[1]
-    assert all("set xtrtol=7" in deck for deck in decks)
+    assert "set xtrtol=7" in decks[1]
     assert all(f".param wait={logic.wait_cycles()}" in deck for deck in decks)
 
 

@@ -47,7 +47,8 @@ Changes
   reltol = 1e-4 and a 2 ns step limit, then also with trtol = 1, and the number of attempts is
   printed.
 - The bench's clock inverter takes the clock source through 0.3 ns of RC, and the trapezoidal
-  runs converge at vntol = 1e-5 and abstol = 1e-11 (section "Clock input RC and tolerances").
+  runs use trtol = 8 and converge at vntol = 1e-5 and abstol = 1e-11 (section "Clock input RC
+  and tolerances").
 - The bench reads the kit capacitances from integrating capacitors (section "Kit capacitances").
 
 The clock generator rows hold on the schematic (run ``clockgen``).
@@ -289,8 +290,9 @@ Clock input RC and tolerances
 
 The bench's clock inverter now takes the clock source through 1 kOhm and 0.3 pF. CLK keeps the
 kit inverter as its driver, so the modulator sees the same edges, 0.27 ns later. The trapezoidal
-runs converge at vntol = 1e-5 and abstol = 1e-11 instead of the defaults of 1e-6 and 1e-12. The
-retries with gear keep the RC and go back to the default tolerances.
+runs use trtol = 8 and converge at vntol = 1e-5 and abstol = 1e-11 instead of the defaults of
+1e-6 and 1e-12. The retries with gear keep the RC and go back to trtol = 7 and the default
+tolerances.
 
 Each setting was run on the 12 us cut run at typical, span 0.5, schematic, and compared with the
 former setting as in section "Solver settings" over all 56 cycles after reset (the 8-cycle wait
@@ -322,14 +324,14 @@ that carried six to eight ngspice runs on eight cores.
      - all equal
      - 0.013
      - 0.12
-   * - RC, vntol 1e-5, abstol 1e-11, trtol 7 (kept)
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 7
      - 152
      - 17643
      - 97172
      - all equal
      - 0.020
      - 0.09
-   * - RC, vntol 1e-5, abstol 1e-11, trtol 8
+   * - RC, vntol 1e-5, abstol 1e-11, trtol 8 (kept)
      - 162
      - 16533
      - 93247
@@ -351,16 +353,16 @@ that carried six to eight ngspice runs on eight cores.
      -
      -
 
-The kept setting started 2.5 minutes after the reference, so its CPU time carries more of the
+The run at trtol 7 started 2.5 minutes after the reference, so its CPU time carries more of the
 load difference than its 7% fewer Newton iterations would give. At trtol 10, V2 drifted away from
 the reference by about 0.03 mV a cycle, and a whole conversion at typical, span 0.5 with
 integrator 1 extracted stopped at 21.59 us, 3.9 ns after a falling edge of the clock source,
 among the delayed phases of the clock generator. It was not kept.
 
-Whole conversions with the kept setting, against the former setting on the same tree. CPU time is
-ngspice's analysis time, and for three attempts it is their sum. The timepoints are the accepted
-ones of the last attempt. The schematic pair at typical was started together. The extracted runs
-at typical were not, and the kept one ran at the higher load.
+Whole conversions, against the former setting on the same tree. CPU time is ngspice's analysis
+time, and for three attempts it is their sum. The timepoints are the accepted ones of the last
+attempt. The three schematic runs at typical were started together on a machine with little other
+load. The extracted runs ran at different loads, so their CPU times compare only roughly.
 
 .. list-table::
    :header-rows: 1
@@ -375,17 +377,25 @@ at typical were not, and the kept one ran at the higher load.
      - error_pct (% FS)
    * - typical, 1.2 V, span 0.5, schematic
      - former
-     - 438
+     - 379
      - 40552
      - 247464
      - 1
      - 4144
      - 0.344
    * - typical, 1.2 V, span 0.5, schematic
-     - kept
-     - 416
+     - RC, tolerances, trtol 7
+     - 361
      - 41735
      - 230572
+     - 1
+     - 4144
+     - 0.370
+   * - typical, 1.2 V, span 0.5, schematic
+     - kept
+     - 345
+     - 38997
+     - 220653
      - 1
      - 4144
      - 0.370
@@ -399,9 +409,9 @@ at typical were not, and the kept one ran at the higher load.
      - 0.795
    * - typical, 1.2 V, span 0.5, integrator 1 extracted
      - kept
-     - 668
-     - 40386
-     - 220180
+     - 491
+     - 37759
+     - 208707
      - 1
      - 4051
      - 0.792
@@ -415,17 +425,19 @@ at typical were not, and the kept one ran at the higher load.
      - 0.815
    * - fast, 1.32 V, span 1, integrator 1 extracted
      - kept
-     - 686
-     - 39117
-     - 229480
+     - 500
+     - 36898
+     - 217425
      - 1
      - 7234
      - 0.819
 
-Every bit of the extracted conversion at typical equals the former one. The changes of
-error_pct come from the kit capacitances alone (next section). At fast the former setting
-stopped with trap and with gear and finished only with trtol = 1, while the kept one finished on
-its first attempt with the same word.
+At typical, the kept setting took 9% less CPU time than the former one and 11% fewer Newton
+iterations. With integrator 1 extracted every bit equals the former one. On the schematic four
+bits of cycles 89 to 92 trade places and the word is the same. The changes of error_pct come from
+the kit capacitances alone (next section). At fast the former setting stopped with trap and with
+gear and finished only with trtol = 1, while the kept one finished on its first attempt with the
+same word.
 
 Kit capacitances
 ----------------
@@ -449,11 +461,11 @@ from AC, which differ only by the rounding of the printed capacitances.
 What is left
 ------------
 
-- A conversion at typical, span 0.5, schematic took 416 s with the kept setting against 438 s
-  for the former one started at the same time, 5% less CPU time and 7% fewer Newton iterations.
-  Scaled to the 388 s that the former setting took with three runs at once, that is about 369 s,
-  still above the 360 s budget.
-- trtol 8 saves 11% of the Newton iterations on the cut run with the same bits. Whole conversions
-  with it were not finished.
-- Spans 0 and 1 at typical, the slow corner and the 1.0 V runs were not run with the kept setting.
+- The kept setting takes 345 s for a conversion at typical, span 0.5, schematic, under the 360 s
+  budget, with three runs at once on a quiet machine. The former setting took 379 s in the same
+  batch.
+- The kept setting was not run at 1.0 V, nor at span 0 at slow and fast.
+- trtol 8 was checked on these conversions only. Like every setting before it, it may stop
+  somewhere else, and the retries then cost much more (2290 s for the three attempts of the
+  former setting at fast).
 - The dac and int1_charge benches integrate meter currents in the same way and were not changed.
