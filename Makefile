@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases logic-power-check test clean
+.PHONY: all setup netlists logic convert readings-schematic crossings mismatch review-cases review-charge logic-power-check test clean
 
 SPAN ?= 0.5
 comma := ,
@@ -92,6 +92,17 @@ review-%: setup netlists logic layout
 	    $(foreach setting,$(subst $(comma), ,$(word 2,$(subst :, ,$(filter $*:%,$(REVIEW_CASES))))),--at $(setting)) \
 	    -j 1 --out build/review/$*
 
+# The charge per cycle of integrator 1 at span 1 with the sensor's series resistance at 1 and
+# 2 kOhm (R8), from the bench of the error budget, at typical and slow
+RSENSE_CASES := 1k 2k
+CHARGE_CORNERS := typical slow
+
+review-charge: setup netlists logic layout
+	status=0; for corner in $(CHARGE_CORNERS); do for rsense in $(RSENSE_CASES); do \
+	    signoff sim sweeps/charge.toml int1_charge --corner $$corner --at span=1 --at rsense=$$rsense \
+	        -j 1 --out build/review/charge_$${corner}_$$rsense || status=1; \
+	done; done; exit $$status
+
 # LOGIC POWER CROSS-CHECK
 # Outside CI: the logic power from cell energies against the logic deck on transistors, over
 # the enable wait and the first DECK_CYCLES cycles of the frame
@@ -117,7 +128,7 @@ clean:
 INT1_CELLS := cdc_opamp1 cdc_tg cdc_offset_array cdc_ref_array
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png sheet-png
 
 layout: build/layout/cdc_int1.gds build/layout/cdc_int1.spice
 
@@ -138,3 +149,11 @@ test: layout
 layout-png: build/layout/cdc_int1.gds
 	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp \
 	    -rd png=doc/cdc_int1_layout.png -rd width=1000 -r layout/picture.py
+
+# The picture of op-amp 1's sheet in doc/ is generated, and committed with this rule. It needs
+# rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
+sheet-png: xschem/cdc_opamp1.sch
+	@mkdir -p build/sheet $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -q -x --svg --plotfile $(abspath build/sheet/cdc_opamp1.svg) $<
+	rsvg-convert -w 1600 -b black build/sheet/cdc_opamp1.svg -o build/sheet/cdc_opamp1.png
+	magick build/sheet/cdc_opamp1.png -trim +repage -bordercolor black -border 20 doc/cdc_opamp1.png

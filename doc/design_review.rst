@@ -78,10 +78,13 @@ Findings of the first review
      - The SENSE switches stay under 250 Ohm at ss -40 C, and the settling figure is the charge
        still missing at the end of phi2.
      - settling at slow, -40 and 85 C, spans 0 and 1 on the conversion's sensor, both bits,
-       prints the missing charge in fF. make review-cases, typical, span 1: twice the sensor resistance (2 kOhm)
-       moved the reading by 3 codes (0.038% FS) at 1.0 V and by 5 codes (0.063% FS) at 1.2 V,
-       against 0.05% FS. The 1.2 V run stopped once and finished on the gear setting, which alone
-       can move a word by a few codes (note "Conversion run time"), so that case is open.
+       prints the missing charge in fF. Twice the sensor resistance (2 kOhm) first moved the
+       word at typical, 1.2 V, span 1 from 7222 to 7217 (0.063% FS, make review-plain and
+       review-rsense, integrator 1 extracted). The charge was lost in phi1 through the sensor's
+       switch from VREF, which went from 2 to 2.5 um fingers (note "Sensor series resistance").
+       The word now moves from 7225 to 7223 (0.025% FS) in the same runs, and the charge bench
+       (make review-charge, schematic) gives 0.020% FS at typical but 0.21 to 0.24% FS at slow,
+       so the case is met at typical and missed at slow, and stays pending.
    * - R9
      - On-chip capacitance at SENSE reads as sensor capacitance.
      - major
@@ -162,10 +165,13 @@ schematic before the repair.
        +1.2 mV at slow), because the output device ran at another length and current density
        than the mirror it copies. +16.6 fF a cycle at fast.
      - major
-     - M3/M4 5 um / 1 um and M6 twelve of the same devices (60 um / 1 um), so M6 copies the
-       mirror exactly.
-     - int1_charge at every corner prints the offset part. It is now -3.0, -3.2 and -1.0 fF at
-       typical, slow and fast (table in the error budget).
+     - M6 is made of devices of the mirror's length and width, so it copies the mirror at
+       every corner. First M3/M4 5 um / 1 um with M6 twelve of them, now M3/M4 16 um / 1.5 um
+       with M6 six of them (96 um / 1.5 um), for the offset spread (note "Op-amp 1 offset
+       spread and gain over mismatch").
+     - int1_charge at every corner prints the offset part. With the 5 um / 1 um mirror it was
+       -3.0, -3.2 and -1.0 fF at typical, slow and fast (table in the error budget). With the
+       present sizes the summing node ends phi2 0.46 to 0.72 mV higher, as the note gives.
    * - F2
      - Switch injection and the fixed capacitance at SENSE added +18 fF at typical and +29 fF
        at fast.
@@ -205,7 +211,9 @@ schematic before the repair.
      - dac_symmetry ended its window before X2 opened.
      - minor
      - The window closes 20 ns after X2 falls.
-     - dac at every corner. The row is met (0.0013% at fast, schematic).
+     - dac at every corner. The row is met (0.0127, 0.0091 and 0.0057% at typical, slow and fast,
+       schematic). The bench now reads each packet from a charge meter that integrates in the
+       circuit (note "Charge meters that summed the saved current").
    * - F7
      - bias_startup passed a dead bias (10 pA at slow with the start-up device removed).
      - major

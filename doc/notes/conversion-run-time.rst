@@ -49,7 +49,6 @@ Changes
 - The bench's clock inverter takes the clock source through 0.3 ns of RC, and the trapezoidal
   runs use trtol = 8 and converge at vntol = 1e-5 and abstol = 1e-11 (section "Clock input RC
   and tolerances").
-- The bench reads the kit capacitances from integrating capacitors (section "Kit capacitances").
 
 The clock generator rows hold on the schematic (run ``clockgen``).
 
@@ -442,21 +441,17 @@ same word.
 Kit capacitances
 ----------------
 
-The bench read each replica's charge as the integral of its meter current over the timepoints.
-On a deck that holds only the replicas at typical, this read 0.63 to 0.66% high with the bench's
-setting and 0.43% high with gear at reltol 1e-4, against an AC analysis of the same capacitors,
-and came within 0.005% only with a 10 ps step limit. The error depends on the step lengths at the
-corners of the VREF step. In the conversion the four capacitances read 0.92 to 0.94% high, and
-the differences between them left ratio_kit at -0.00275 against -0.00328 from the AC values. At
-trtol 10 with the looser tolerances it read -0.00483, which alone moved error_pct by 0.10% FS.
+The runs above were made before the charge meters of note "Charge meters that summed the saved
+current" reached this bench. The runs of the former setting read the kit capacitances from the
+sum of the saved meter current, and those of the kept setting from integrating capacitors of the
+same kind (1 pF instead of 1 F). Their error_pct therefore differ at the same word.
 
-Each meter's current now also drives a 1 pF capacitor through a current-controlled current source
-(gain 1, with 1 TOhm to ground for the operating point). Both capacitors carry the same current at
-every timepoint and are integrated by the same formula, so the integrating capacitor holds the
-replica's charge exactly. On the replica deck the bench's setting, gear and the 10 ps run all read
-3000.000, 550.271 and 18.7224 fF, equal to the AC values. In the conversions ratio_kit now reads
--0.0032848 at typical, span 0.5, and 0.792902 at fast, span 1, against -0.0032818 and 0.792901
-from AC, which differ only by the rounding of the printed capacitances.
+With the sum, the four capacitances read 0.92 to 0.94% high at typical, span 0.5, and ratio_kit
+read -0.00275 against -0.00328 from an AC analysis of the same capacitors. At trtol 10 with the
+looser tolerances it read -0.00483, which alone moved error_pct by 0.10% FS. With the
+integrating capacitors ratio_kit read -0.0032848 at typical, span 0.5 and 0.792902 at fast, span
+1, against -0.0032818 and 0.792901 from AC, under every setting tried. The difference is the
+rounding of the printed capacitances.
 
 What is left
 ------------
