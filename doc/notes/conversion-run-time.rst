@@ -431,6 +431,11 @@ load. The extracted runs ran at different loads, so their CPU times compare only
      - 7234
      - 0.819
 
+The kept setting also finished on its first attempt at typical, 1.2 V, span 0 (D = 876,
+error_pct 0.51% FS, 535 s), at typical, 1.2 V, span 1 (7222, 1.12%, 525 s) and at slow, 1.08 V,
+span 1 (7210, 1.39%, 557 s), with integrator 1 extracted and six to eight runs on the machine.
+The former setting was not run at these three points on this tree.
+
 At typical, the kept setting took 9% less CPU time than the former one and 11% fewer Newton
 iterations. With integrator 1 extracted every bit equals the former one. On the schematic four
 bits of cycles 89 to 92 trade places and the word is the same. The changes of error_pct come from
@@ -450,17 +455,19 @@ With the sum, the four capacitances read 0.92 to 0.94% high at typical, span 0.5
 read -0.00275 against -0.00328 from an AC analysis of the same capacitors. At trtol 10 with the
 looser tolerances it read -0.00483, which alone moved error_pct by 0.10% FS. With the
 integrating capacitors ratio_kit read -0.0032848 at typical, span 0.5 and 0.792902 at fast, span
-1, against -0.0032818 and 0.792901 from AC, under every setting tried. The difference is the
+1, against -0.0032818 and 0.792901 from AC, at trtol 7 and 8 alike. The difference is the
 rounding of the printed capacitances.
 
 What is left
 ------------
 
 - The kept setting takes 345 s for a conversion at typical, span 0.5, schematic, under the 360 s
-  budget, with three runs at once on a quiet machine. The former setting took 379 s in the same
-  batch.
+  budget, with three runs at once on a machine with little other load. The former setting took
+  379 s in the same batch.
+- These runs were made on the tree before the resized op-amp 1 and the wider sensor VREF switch.
+  On the tree with both, only the conversion at fast, 1.32 V, span 1 was run. It finished on its
+  first attempt in 539 s with D = 7211 and error_pct 1.11% FS (integrator 1 extracted).
 - The kept setting was not run at 1.0 V, nor at span 0 at slow and fast.
 - trtol 8 was checked on these conversions only. Like every setting before it, it may stop
   somewhere else, and the retries then cost much more (2290 s for the three attempts of the
   former setting at fast).
-- The dac and int1_charge benches integrate meter currents in the same way and were not changed.
