@@ -36,8 +36,12 @@ xrs sense sensor_cap 0 rppd w=1e-6 l={lsense}
 xcp sense 0 cap_cmim w={wpar} l={wpar}
 
 * CLOCK AND CONTROL PINS
+* The kit inverter takes the clock source through 0.3 ns of RC. Runs at fast stopped 0.3 to
+* 0.4 ns into a rising edge of the bare 1 ns ramp, where this inverter switches.
 vclk clk_src 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-xclk clk clk_src vddb 0 sg13g2_inv_1
+rclk clk_src clk_rc 1k
+cclk clk_rc 0 0.3p
+xclk clk clk_rc vddb 0 sg13g2_inv_1
 vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_src rst_n 1k
 ren vddb en 1k
@@ -130,12 +134,12 @@ xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 set num_threads=1
 * SOLVER
 * The bridges would cut trtol to 1 for the whole circuit and slow the run by a third, so
-* xtrtol keeps the default of 7. Trapezoidal integration at reltol 3e-4 lands closer to a
-* tight gear run than gear at 1e-4 does, in half the time. The conversion command
-* retries a run that stops with 'timestep too small' with gear (note "Conversion run
-* time").
-set xtrtol=7
-option method=trap reltol=3e-4
+* xtrtol sets it. 8 saves a tenth of the Newton iterations against the default of 7, and
+* 10 stopped at typical. Trapezoidal integration at reltol 3e-4 lands closer to a tight
+* gear run than gear at 1e-4 does, in half the time. The conversion command retries a run
+* that stops with 'timestep too small' with gear (note "Conversion run time").
+set xtrtol=8
+option method=trap reltol=3e-4 vntol=1e-5 abstol=1e-11
 save clk bit park2
 save qcx qcp qfo quo qfr qur
 save xmod.v1 xmod.v2 xmod.xint1.sum i(vana) i(vdig)
@@ -182,6 +186,6 @@ echo "analog_uw = $&analog_uw"
 echo "interface_uw = $&interface_uw"
 
 wrdata conversion.dat v(clk) v(bit) v(park2)
-rusage time
+rusage time traniter tranpoints accept rejected
 .endc
 .end
