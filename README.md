@@ -135,8 +135,11 @@ Longer runs are make targets outside CI. Their last results are in the documents
 | `make crossings` | each block's shortest bench at six corner crossings | doc/crossings.rst |
 | `make mismatch` | comparator offset over 40 samples, conversions on 8 samples at slow | this README, Mismatch |
 | `make review-cases` | two frames back to back, twice the sensor resistance, 20 fF more at SENSE | design review, R1, R8, R9 |
-| `make readings-schematic` | every conversion row at every corner on the schematic of integrator 1 | not run yet |
+| `make readings-schematic` | every conversion row at every corner on the schematic of integrator 1 | this README, Results |
+| `make review-charge` | charge per cycle with the sensor's series resistance at 1 and 2 kOhm, typical and slow | design review, R8 |
+| `make logic-power-check` | logic power from cell energies against the logic deck on transistors, nine cycles | note "Logic power from cell energies" |
 | `make layout-png` | the picture of the drawn integrator | doc/cdc_int1_layout.png |
+| `make sheet-png` | the picture of op-amp 1's sheet | doc/cdc_opamp1.png |
 
 ## Sign-off
 
@@ -159,8 +162,7 @@ CI runs `.ci/run`, which installs the packages it uses and calls `make test`.
 | benches/ | ngspice decks of every row |
 | cdc/ | measurement code in Python (word, conversion, power, logic testbench) |
 | scripts/ | Yosys synthesis of the logic to sg13g2 standard cells, the crossings run |
-| layout/ | Magic script of the drawn integrator 1 and its own benches |
-| sweeps/ | corners of the crossings run |
+| sweeps/ | corners of the crossings run, and the charge bench's configuration |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | layout/ | Magic script of integrator 1, its SENSE bench and the picture script |
