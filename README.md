@@ -59,61 +59,92 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
 ## Results
 
-The figures below come from the last `.ci/run` on a clean clone (commit "Pending list after the
-clean-clone run", 8 cores), which passed with SIGNOFF OPEN for signoff/cdc.toml and SIGNOFF PASS
-for signoff/cdc_int1.toml. An earlier clean-clone run of the same circuits gave the same figures.
-It ran `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
+The figures below come from the last `.ci/run` on a clean clone (commit "README: targets of the
+review charge run, the logic power check and the sheet picture", 8 cores), which passed with
+SIGNOFF OPEN for signoff/cdc.toml and SIGNOFF PASS for signoff/cdc_int1.toml. It ran
+`signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
 from its extracted layout (capacitance only). Every other block is the schematic, with estimated
 wire loads as cap_cpara. signoff prints "on the schematic" for every row, extracted or not. The
 real-number model is not built yet. The worst value over the row's corners is given.
 
 | Row | Limit | Figure | Netlist and run | Status |
 |---|---|---|---|---|
-| reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.18 % at span 1 (0.22 and 0.63 at 0 and 0.5) | integrator 1 extracted; conversion, typical | met |
-| reading, the same at every corner | <= 2 % FS | 1.18 % at typical, span 1 (slow 0.12 to 0.63, fast 0.12 to 0.87) | integrator 1 extracted; conversion, every corner | met |
-| reading_1v0, the same at 1.0 V (stretch) | <= 2 % FS | 1.11 % at fast, span 1 (typical 0.48 to 1.04, slow 0.03 to 0.62) | integrator 1 extracted; conversion at 1.0 V | met |
-| opamp1_gain, open-loop gain at Vstart | >= 60 dB | 62.2 dB at fast (65.6 typical, 67.3 slow) | extracted; opamp1_loop | met |
-| opamp1_pm, worse of both phases | >= 55 deg | 65.7 deg at fast | extracted; opamp1_loop | met |
-| opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | not measured: 10 of 40 samples fail their operating point | schematic; opamp1_swing | pending |
-| int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.294 % at slow, -40 C (0.186 % at 85 C) | extracted; settling | missed, pending |
+| reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.35 % at span 1 (0.74 and 1.02 at 0 and 0.5) | integrator 1 extracted; conversion, typical | met |
+| reading, the same at every corner | <= 2 % FS | 1.54 % at slow, span 1 (slow 0.93 to 1.54, fast 0.37 to 1.11) | integrator 1 extracted; conversion, every corner | met, above the 1.5 % aim, pending |
+| reading_1v0, the same at 1.0 V (stretch) | <= 2 % FS | 1.48 % at typical, span 1 (slow 0.41 to 1.06, fast 0.64 to 1.48) | integrator 1 extracted; conversion at 1.0 V | met |
+| opamp1_gain, open-loop gain at Vstart | >= 60 dB | 64.7 dB at fast (67.3 typical, 68.7 slow) | extracted; opamp1_loop | met |
+| opamp1_pm, worse of both phases | >= 55 deg | 59.0 deg at fast (68.0 typical, 70.6 slow) | extracted; opamp1_loop | met |
+| opamp1_gain_mismatch, samples above 55 dB at VDD/2 +- 0.3 V | >= 39 of 40 | 40 of 40 | schematic; opamp1_swing, slow | met |
+| int1_settling, missing charge at the end of phi2 | <= 0.1 % | 0.483 % at slow, -40 C (0.185 % at 85 C) | extracted; settling | missed, pending |
 | opamp2_pm | >= 45 deg | 54.6 deg at fast | schematic; opamp2_loop | met |
-| bias_startup | <= 5 us | 0.095 us at slow | schematic; bias_startup | met |
-| enable_wait_startup (project row) | <= 0.78 us | 0.169 us at slow | schematic; bias_startup | met |
+| bias_startup | <= 5 us | 0.092 us at slow | schematic; bias_startup | met |
+| enable_wait_startup (project row) | <= 0.78 us | 0.185 us at slow | schematic; bias_startup | met |
 | clock_gap, clock_phase (project rows) | >= 1.5 ns, >= 90 ns | 1.77 ns at fast, 94.1 ns at slow | schematic; clockgen | met |
 | comparator_decision, comparator_sign (project rows) | <= 20 ns, every sign right | 0.94 ns at slow, all right | schematic; comparator | met |
-| dac_symmetry (project row) | <= 0.1 % | 0.037 % at slow | schematic; dac | met |
-| dac_plate_min (project row) | >= -0.1 V | no value: the bench cannot find TOP in the extracted integrator; -0.18 to -0.28 V on the schematic | plates | missed, pending |
-| opamp1_offset_spread (project row) | <= 1.5 mV sigma | 2.44 mV, 40 samples at slow | schematic; opamp_offset | missed, pending |
+| dac_symmetry (project row) | <= 0.1 % | 0.013 % at typical | schematic; dac | met |
+| dac_plate_min (project row) | >= -0.1 V | -0.157 V at TOP, slow (typical -0.150, fast -0.145) | integrator 1 extracted; plates | missed, pending |
+| opamp1_offset_spread (project row) | <= 1.5 mV sigma | 1.15 mV, 40 samples at slow | schematic; opamp_offset | met |
 | opamp2_offset_spread (project row) | <= 5 mV sigma | 1.79 mV | schematic; opamp_offset | met |
 | offset_array_steps, ref_array_steps (project rows) | within +-0.5 LSB | 0.039 and 0.025 LSB, 40 samples at slow | schematic; array_steps | met |
 | logic_reset | 0 | 0 | RTL in Icarus | met |
-| power | <= 600 uW | not measured: the whole-frame gate-level logic deck stops; analog share 340.3 uW at typical | schematic; power | pending |
+| power | <= 600 uW | 387.9 uW (analog 378.7, logic 9.1) | integrator 1 extracted; power, typical | met |
 | trim, noise, model_agreement, logic_bench | | not built | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built | | pending |
 
+At slow and span 1 the reading is low by 0.031 in r. The two words at spans 0 and 1 lie 6349
+codes apart against 6399 from the kit ratio, so most of it is gain, about 0.8 % low, and the
+gain trim removes it. The same difference is 0.76 % low at typical.
+
 The drawn integrator has its own configuration, signoff/cdc_int1.toml, which ends in SIGNOFF PASS:
-DRC clean in the kit's KLayout deck, LVS matched (250 devices, 36 ports) and its loop rows met
-on the extracted block. The document "Layout of integrator 1" gives its figures beside the
-schematic ones. The schematic readings of every corner are the target `make readings-schematic`,
-which has not been run on the present tree. The schematic conversions of the error budget read
-0.47 to 1.19 % FS (document "Error budget of the reading").
+DRC clean in the kit's KLayout deck, LVS matched (250 devices, 36 ports), its loop rows met on
+the extracted block and 9.38 fF at SENSE against 10 fF. The document "Layout of integrator 1"
+gives its figures beside the schematic ones.
+
+### Readings on the schematic
+
+`make readings-schematic` ran the nine conversions of the reading row with integrator 1 from its
+schematic (commit "Merge the conversion solver setting: RC before the bench clock inverter,
+trtol 8, looser vntol and abstol", the same circuit as the CI run). Error before trim in % FS,
+against the extracted figures of the CI run:
+
+| Corner | Span 0 | Span 0.5 | Span 1 | Extracted, spans 0 / 0.5 / 1 |
+|---|---|---|---|---|
+| typical, 1.2 V | 0.50 | 0.46 | 0.37 | 0.74 / 1.02 / 1.35 |
+| slow, 1.08 V | 0.15 | 0.07 | 0.03 | 0.93 / 1.22 / 1.54 |
+| fast, 1.32 V | 1.00 | 0.97 | 0.84 | 0.37 / 0.70 / 1.11 |
+
+On the schematic the words at spans 0 and 1 lie 0.16 % (typical) and 0.23 % (slow) closer
+than the kit ratio gives, and 0.76 and 0.78 % with integrator 1 extracted. The drawn block
+therefore costs about 0.6 % of gain, which the gain trim removes. Which of its wire
+capacitances does so has not been traced.
 
 ### Run time
 
-That CI run took 54 minutes (53 min 57 s), over the 45-minute ceiling, of which 53 minutes were the rows of
-signoff/cdc.toml. It runs 18 conversions (nine of them for the 1.0 V stretch row) and the power bench's own and four
-benches of 40 mismatch samples each. Alone on a core a conversion takes 372 to 431 s (typical
-388 s, schematic, note "Conversion run time"), still over its 6-minute budget; with eight at once
-the conversions of the CI run took 626 to 1214 s each. The run-time note gives what was tried.
+That CI run took 29 minutes (28 min 45 s) on 8 cores, inside the 30-minute aim. It runs 18
+conversions (nine of them for the 1.0 V stretch row), the power bench's own conversion, the plate
+bench and four benches of 40 mismatch samples each. Every conversion finished on the first
+solver setting, in 422 to 531 s of CPU each with eight at once. A conversion at typical, span
+0.5, schematic, takes 345 s of one core (three at once on a lightly loaded machine, note
+"Conversion run time"), inside its 6-minute budget.
 
 ### Mismatch
 
-At slow, 1.08 V, -40 C with fixed seeds: op-amp 1 input offset 2.44 mV sigma, op-amp 2 1.79 mV
-(40 samples, opamp_offset), worst code steps of the arrays 0.039 and 0.025 LSB (array_steps),
-and the comparator's input offset 5.41 mV sigma (from -9.2 to +11.6 mV,
-hysteresis under 0.9 mV; 40 samples, `make mismatch`, schematic). The conversions on 8 mismatch
-samples of the same target have not been run yet.
+At slow, 1.08 V, -40 C with fixed seeds (CI run above): op-amp 1 input offset 1.15 mV sigma,
+op-amp 2 1.79 mV (40 samples, opamp_offset), worst code steps of the arrays 0.039 and 0.025 LSB
+(array_steps). `make mismatch` (commit "Merge the conversion solver setting: RC before the bench
+clock inverter, trtol 8, looser vntol and abstol") gave the comparator's input offset as 5.41 mV
+sigma (from -9.2 to +11.6 mV, hysteresis under 0.9 mV, 40 samples, schematic) and ran the
+conversion on 8 mismatch samples at slow, 1.08 V, integrator 1 extracted:
+
+| Span | Word, nominal | Words of 8 samples | Sigma | Error before trim |
+|---|---|---|---|---|
+| 0 | 849 | 797 to 891 | 33 codes (0.42 % FS) | 0.48 to 1.74 % FS |
+| 1 | 7198 | 7139 to 7250 | 39 codes (0.48 % FS) | 1.02 to 2.53 % FS |
+
+The difference of the two words is 6339 to 6359 codes in every sample, against 6399 from the
+kit ratio, so the spread is offset (op-amp 1's input offset times the plates on the summing
+node), which the offset trim removes. Two samples read more than 2 % FS at span 1 before trim.
 
 ## Using it
 
@@ -123,8 +154,8 @@ tools and the IHP PDK under PDK_ROOT):
     make convert SPAN=0.5     # one conversion on transistors at typical; prints D, r and Cx
     make test                 # builds everything, runs pytest and the sign-off
 
-`make convert` takes about 6.5 minutes of one core (388 s at typical, span 0.5, schematic, on a
-shared machine). It prints the word, the ratio, the capacitance at SENSE that the ratio implies
+`make convert` takes about 6 minutes of one core (345 s at typical, span 0.5, schematic, on a
+lightly loaded machine). It prints the word, the ratio, the capacitance at SENSE that the ratio implies
 (sensor_ff, parasitic included) and the ratio computed from the PDK's capacitances at that
 corner (ratio_kit).
 
