@@ -255,7 +255,17 @@ schematic before the repair.
      - The enable wait is an RTL parameter (8 cycles), static pins are driven through
        resistors, and solver settings are compared on a shortened run (note "Conversion run
        time").
-     - The conversion prints cpu_s. The CI time is in the README.
+     - The conversion prints cpu_s. The CI time is in the README (29 minutes on a clean
+       clone, every conversion on the first solver setting).
+   * - F13
+     - The conversion, dac and charge benches summed the saved meter current ('meas integ'),
+       which read a bare capacitor 0.3 to 0.5% high and moved with the time steps. It made
+       the DAC asymmetry at two crossings (0.114 and 0.147%) and moved ratio_kit between runs.
+     - major
+     - Each meter's current is copied into 1 F, and the bench reads the charge from that node
+       (note "Charge meters that summed the saved current").
+     - dac at every corner and crossing (0.006 to 0.013%), and cx_ff of the conversion equal to
+       the drawn 4000 fF at typical.
 
 Review of the seventh offset bit
 --------------------------------
