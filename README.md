@@ -50,10 +50,10 @@ reset cycle, and a level-shift capacitor removes the start level from the second
 | VALID | output | one-cycle strobe when DATA changes |
 | BIT | output | modulator bit stream, for test |
 
-After EN rises or RST_N is released the control waits 8 cycles (1.56 us, RTL parameter
-WAIT_CYCLES) before the first conversion. At slow the bias and both op-amp supply currents are
-within 2% of their final values 0.17 us after EN, and the row enable_wait_startup holds that time
-to half the wait at every corner.
+After EN rises or RST_N is released the control waits 8 cycles (1.56 us, RTL parameter WAIT_CYCLES)
+before the first conversion. At slow the bias and both op-amp supply currents are within 2% of their
+final values 0.185 us after EN (bias_startup, schematic, clean-clone CI run), and the row
+enable_wait_startup holds that time to half the wait at every corner.
 Cycle 0 of each conversion resets both integrators and parks every input branch. The bit strobed
 in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
