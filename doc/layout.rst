@@ -32,7 +32,7 @@ only, the block meets its loop rows at every corner:
      - <= 10 fF
      - 5.1 fF (slow)
      - not run
-     - 8.9 fF (slow)
+     - 9.38 fF (slow)
    * - int1_settling (settling, slow at -40 and 85 C)
      - <= 0.1 %
      - 0.19 % (-40 C)
@@ -43,7 +43,8 @@ The schematic columns are ``signoff sim`` with ``--schematic``: without wire loa
 netlist that LVS compares, and with estimated wire loads is the block's own netlists with their
 cap_cpara loads, as simulated before the layout existed. The column without wire loads and the
 settling figure with wire loads are of op-amp 1 before the resize in the note "Op-amp 1 offset
-spread and gain over mismatch", and their loop figures come from the earlier loop bench with a
+spread and gain over mismatch", the SENSE figure without wire loads is of the sensor's VREF switch
+before its 2.5 um fingers (note "Sensor series resistance"), and their loop figures come from the earlier loop bench with a
 Tian probe at the op-amp output. The settling row was already missed on the schematic, and it
 stands in the pending list.
 
@@ -101,8 +102,9 @@ and DN = NAND(other phase, code). The phase logic of the reference DAC is two mo
 Three nets are kept short:
 
 - SENSE takes the shared middle strip of both sensor switches. Its track keeps an empty track on
-  either side and runs 13 um to the pin. Its wiring adds 4.0 fF to the 5.1 fF that the
-  schematic reads.
+  either side and runs 13 um to the pin. With the 2 um fingers of the VREF switch its wiring
+  added 4.0 fF to the 5.1 fF that the schematic read, and with 2.5 um fingers SENSE reads
+  9.18 to 9.38 fF extracted.
 - TOP reaches the summing node through one switch, drawn in one diffusion with the sensor
   switch. Its bus runs over the shield, so 57 fF of its 149 fF of wiring goes to VSS and most of
   the rest to the bottom plates of its own arrays.
