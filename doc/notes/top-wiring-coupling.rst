@@ -28,5 +28,7 @@ and Cref. 13 fF is 1.0% of Cref at typical, which would lower the gain by about 
 74 fF of offset capacitance would move the reading down by 3% FS. The conversions show 0.6% of
 gain and about 31 fF of offset, so either only part of this coupling is switched with the
 packet or other wiring acts the other way. We have not separated the two, and no layout change
-has been tried. The coupling scales with the bit weights, which points at the TopMetal1 TOP
-bus and its risers running over the Metal5 bottom-plate straps of each array group.
+has been tried. The coupling scales with the bit weights. It may be the TopMetal1 TOP bus and its risers
+over the Metal5 bottom-plate straps of each group, or the plates' own fringe, which the kit's
+capacitor model already holds, counted a second time by the extraction. The next step is to
+extract one array group alone and compare it with the kit's capacitance of its plates.
