@@ -28,7 +28,30 @@ and Cref. 13 fF is 1.0% of Cref at typical, which would lower the gain by about 
 74 fF of offset capacitance would move the reading down by 3% FS. The conversions show 0.6% of
 gain and about 31 fF of offset, so either only part of this coupling is switched with the
 packet or other wiring acts the other way. We have not separated the two, and no layout change
-has been tried. The coupling scales with the bit weights. It may be the TopMetal1 TOP bus and its risers
-over the Metal5 bottom-plate straps of each group, or the plates' own fringe, which the kit's
-capacitor model already holds, counted a second time by the extraction. The next step is to
-extract one array group alone and compare it with the kit's capacitance of its plates.
+has been tried. The coupling scales with the bit weights. A private Magic script placed one kit capacitor
+alone and extracted it as the sign-off does, with capacitance only. Besides the device, the
+extraction gives a capacitance between its two plates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate side
+     - Between the plates, extracted
+     - Share of the plate
+   * - 3.48 um (reference unit)
+     - 0.31 fF
+     - about 1.7%
+   * - 5.42 um (offset unit)
+     - 0.50 fF
+     - about 1.1%
+   * - 19.27 um (fixed plates)
+     - 1.90 fF
+     - about 0.34%
+
+At nominal codes this adds about 6 fF to Cref (0.5%) and 22 fF to Coff, close to the gain and
+offset that the drawn block costs. Most of the coupling is therefore this term, which grows with
+the plate's perimeter. The kit's capacitor model already holds a perimeter term of its own
+(40 aF per um), and its comment leaves the plate parasitics to the extraction, so we cannot tell
+from the kit whether the two overlap. Until that is settled the extracted readings carry it.
+Larger reference units would make the term smaller against Cref, and a trim removes what is
+left. No layout change has been tried.
