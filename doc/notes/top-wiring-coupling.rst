@@ -49,8 +49,8 @@ extraction gives a capacitance between its two plates:
      - about 0.34%
 
 At nominal codes this adds about 6 fF to Cref (0.5%) and 22 fF to Coff, close to the gain and
-offset that the drawn block costs. Most of the coupling is therefore this term, which grows with
-the plate's perimeter. The kit's capacitor model already holds a perimeter term of its own
+offset that the drawn block costs. Over every plate of both arrays the term comes to about 47 of
+the 87 fF of coupling, and the rest is wiring. The term grows with the plate's perimeter. The kit's capacitor model already holds a perimeter term of its own
 (40 aF per um), and its comment leaves the plate parasitics to the extraction, so we cannot tell
 from the kit whether the two overlap. Until that is settled the extracted readings carry it.
 Larger reference units would make the term smaller against Cref, and a trim removes what is
