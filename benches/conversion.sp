@@ -1,4 +1,5 @@
 conversion of one or more frames on transistors, control logic in Icarus
+.include $ROOT/benches/charge_meter.sp
 .include $ROOT/spice/cdc_int2_net.sp
 .include $ROOT/spice/cdc_int2.sp
 .include $ROOT/spice/cdc_modulator.sp
@@ -92,39 +93,18 @@ xbo2 park2 park2_a vddd 0 sg13g2_buf_2
 * match. The arrays are counted from their units at nominal codes (OFFSET 29: fixed part
 * of four 19.1 um plates and 29 units of 5.42 um; GAIN 7: two 19.27 um plates and 7
 * units of 3.48 um); tests/test_arrays.py holds these counts to the schematics.
-* Every meter's current is copied into 1 F, so that the node holds the charge as the
-* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
-* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
 vstep step 0 pwl(0 0 0.6u 0 0.61u {vref})
-vcx_meas step cx_top 0
-fqcx 0 qcx vcx_meas 1
-cqcx qcx 0 1
-rqcx qcx 0 1e15
+xqcx step cx_top qcx charge_meter
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
-vcp_meas step cp_top 0
-fqcp 0 qcp vcp_meas 1
-cqcp qcp 0 1
-rqcp qcp 0 1e15
+xqcp step cp_top qcp charge_meter
 xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
-vfo_meas step fo_top 0
-fqfo 0 qfo vfo_meas 1
-cqfo qfo 0 1
-rqfo qfo 0 1e15
+xqfo step fo_top qfo charge_meter
 xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
-vuo_meas step uo_top 0
-fquo 0 quo vuo_meas 1
-cquo quo 0 1
-rquo quo 0 1e15
+xquo step uo_top quo charge_meter
 xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
-vfr_meas step fr_top 0
-fqfr 0 qfr vfr_meas 1
-cqfr qfr 0 1
-rqfr qfr 0 1e15
+xqfr step fr_top qfr charge_meter
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
-vur_meas step ur_top 0
-fqur 0 qur vur_meas 1
-cqur qur 0 1
-rqur qur 0 1e15
+xqur step ur_top qur charge_meter
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 .csparam vref_v={vref}
 .csparam vdd_v={vdd}

@@ -1,11 +1,7 @@
 reference DAC packet for both bits, with the clock generator's phases
+.include $ROOT/benches/charge_meter.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period=195.3125n
-
-* CHARGE METERS
-* Every meter's current is copied into 1 F, so that the node holds the charge as the
-* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
-* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
 
 * SUPPLIES AND CLOCK
 vdd vdd 0 pwl(0 0 0.2u {vdd})
@@ -25,29 +21,17 @@ xclock clk park1 park2 p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n r1 r1_n s1d s1d_n x2 
 xdacp topp vref p1d p2d vdd 0 0 vdd vdd vdd vdd 0 cdc_ref_array
 xsump topp x2 sump 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xgndp topp g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-vsump sump 0 0
-fqp 0 qp vsump 1
-cqp qp 0 1
-rqp qp 0 1e15
+xqp sump 0 qp charge_meter
 xdacm topm vref p1d p2d 0 vdd 0 vdd vdd vdd vdd 0 cdc_ref_array
 xsumm topm x2 summ 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xgndm topm g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-vsumm summ 0 0
-fqm 0 qm vsumm 1
-cqm qm 0 1
-rqm qm 0 1e15
+xqm summ 0 qm charge_meter
 
 * KIT CAPACITANCE OF THE NOMINAL CODE
 vstep step 0 pwl(0 0 0.3u 0 0.301u {vref})
-vfr_meas step fr_top 0
-fqfr 0 qfr vfr_meas 1
-cqfr qfr 0 1
-rqfr qfr 0 1e15
+xqfr step fr_top qfr charge_meter
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
-vur_meas step ur_top 0
-fqur 0 qur vur_meas 1
-cqur qur 0 1
-rqur qur 0 1e15
+xqur step ur_top qur charge_meter
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
 .csparam vref_v={vref}
 

@@ -1,4 +1,5 @@
 integrator 1 charge error per cycle, start level, summing-node offset and plate dips
+.include $ROOT/benches/charge_meter.sp
 .include $ROOT/spice/cdc_int1_net.sp
 .include $ROOT/spice/cdc_int1.sp
 .include $ROOT/spice/cdc_int2_net.sp
@@ -104,54 +105,24 @@ xcomp_load v2 0 cap_cmim w=5e-6 l=5e-6
 * Bare replicas stepped by VREF before the reset cycle. Counts as in the cells: offset
 * array 4 plates of 19.1 um and 29 units of 5.42 um, reference array 2 plates of 19.27 um
 * and 7 units of 3.48 um, Cint1 4 plates of 48.3 um, C3 25.77 um and Cls 19.9 um.
-* Every meter's current is copied into 1 F, so that the node holds the charge as the
-* simulator integrated it. A trapezoidal sum of the saved current ('meas integ') was
-* 0.3 to 0.5% high on a bare capacitor and moved with the time steps.
 vstep step 0 pwl(0 0 0.4u 0 0.41u {vref})
-vcx_meas step cx_top 0
-fqcx 0 qcx vcx_meas 1
-cqcx qcx 0 1
-rqcx qcx 0 1e15
+xqcx step cx_top qcx charge_meter
 xcxr cx_top 0 cap_cmim w={wsense} l={wsense}
-vcp_meas step cp_top 0
-fqcp 0 qcp vcp_meas 1
-cqcp qcp 0 1
-rqcp qcp 0 1e15
+xqcp step cp_top qcp charge_meter
 xcpr cp_top 0 cap_cmim w={wpar} l={wpar}
-vfo_meas step fo_top 0
-fqfo 0 qfo vfo_meas 1
-cqfo qfo 0 1
-rqfo qfo 0 1e15
+xqfo step fo_top qfo charge_meter
 xfor fo_top 0 cap_cmim w=19.1e-6 l=19.1e-6
-vuo_meas step uo_top 0
-fquo 0 quo vuo_meas 1
-cquo quo 0 1
-rquo quo 0 1e15
+xquo step uo_top quo charge_meter
 xuor uo_top 0 cap_cmim w=5.42e-6 l=5.42e-6
-vfr_meas step fr_top 0
-fqfr 0 qfr vfr_meas 1
-cqfr qfr 0 1
-rqfr qfr 0 1e15
+xqfr step fr_top qfr charge_meter
 xfrr fr_top 0 cap_cmim w=19.27e-6 l=19.27e-6
-vur_meas step ur_top 0
-fqur 0 qur vur_meas 1
-cqur qur 0 1
-rqur qur 0 1e15
+xqur step ur_top qur charge_meter
 xurr ur_top 0 cap_cmim w=3.48e-6 l=3.48e-6
-vci_meas step ci_top 0
-fqci 0 qci vci_meas 1
-cqci qci 0 1
-rqci qci 0 1e15
+xqci step ci_top qci charge_meter
 xcir ci_top 0 cap_cmim w=48.3e-6 l=48.3e-6
-vc3_meas step c3_top 0
-fqc3 0 qc3 vc3_meas 1
-cqc3 qc3 0 1
-rqc3 qc3 0 1e15
+xqc3 step c3_top qc3 charge_meter
 xc3r c3_top 0 cap_cmim w=25.77e-6 l=25.77e-6
-vcl_meas step cl_top 0
-fqcl 0 qcl vcl_meas 1
-cqcl qcl 0 1
-rqcl qcl 0 1e15
+xqcl step cl_top qcl charge_meter
 xclr cl_top 0 cap_cmim w=19.9e-6 l=19.9e-6
 
 .csparam vref_v={vref} vdd_v={vdd} t1_v={t1} period_v={period}

@@ -26,7 +26,8 @@ Fix
 
 Each meter's current drives a current-controlled current source into 1 F, so that node holds
 the charge in coulombs as the simulator integrated it, and the bench reads that node at the
-ends of its window. The meters add no breakpoint and no device to the circuit under test.
+ends of its window. The meter is one subcircuit (benches/charge_meter.sp) that all three benches
+include. The meters add no breakpoint and no device to the circuit under test.
 
 Result
 ------
