@@ -255,8 +255,8 @@ schematic before the repair.
      - The enable wait is an RTL parameter (8 cycles), static pins are driven through
        resistors, and solver settings are compared on a shortened run (note "Conversion run
        time").
-     - The conversion prints cpu_s. The CI time is in the README (29 minutes on a clean
-       clone, every conversion on the first solver setting).
+     - The conversion prints cpu_s. The CI time is in the README (29 and 34 minutes in two
+       clean-clone runs, every conversion on the first solver setting).
    * - F13
      - The conversion, dac and charge benches summed the saved meter current ('meas integ'),
        which read a bare capacitor 0.3 to 0.5% high and moved with the time steps. It made
