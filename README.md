@@ -70,6 +70,14 @@ from its extracted layout (capacitance only). Every other block is the schematic
 wire loads as cap_cpara. signoff prints "on the schematic" for every row, extracted or not. The
 real-number model is not built yet. The worst value over the row's corners is given.
 
+The figures hold for the conversion bench's sensor, with 1 kOhm (rppd) in series and 0.5 pF at
+the pin. Its Cx is 2 pF + 2 pF x span of kit MIM capacitance and moves with the capacitor corner
+as the arrays do. Spans 0, 0.5 and 1 therefore sit at r = -0.8, 0 and +0.8 at every corner. The
+reading depends steeply on the series resistance, because the sensor plate recharges from VREF
+through it in phi1. At slow, 2 kOhm moves the full-span reading by 0.21 to 0.24 % FS (charge
+bench, `make review-charge`, schematic), and a 3 kOhm sensor fails the reading row (one
+conversion at span 1, integrator 1 extracted).
+
 | Row | Limit | Figure | Netlist and run | Status |
 |---|---|---|---|---|
 | reading_typical, error at spans 0, 0.5, 1 before trim | <= 2 % FS | 1.35 % at span 1 (0.74 and 1.02 at 0 and 0.5) | integrator 1 extracted; conversion, typical | met |
