@@ -59,10 +59,10 @@ in cycle 0 is dropped, and cycles 1 to 127 give the 127 decisions of D.
 
 ## Results
 
-The figures below come from the last `.ci/run` on a clean clone (commit "One charge-meter
-subcircuit for the conversion, dac and charge benches instead of nineteen copies", 8 cores). It
-gave the same figures as the run before it on commit "README: targets of the review charge run,
-the logic power check and the sheet picture", and both passed with
+The figures below come from the last `.ci/run` on a clean clone (commit "README: the sensor
+that the reading figures hold for", 8 cores). It gave the same figures as the run before it on
+commit "One charge-meter subcircuit for the conversion, dac and charge benches instead of
+nineteen copies", and both passed with
 SIGNOFF OPEN for signoff/cdc.toml and SIGNOFF PASS for signoff/cdc_int1.toml. It ran
 `signoff run signoff/cdc.toml` over the locked corners: typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Integrator 1 is simulated
@@ -131,13 +131,14 @@ capacitances does so has not been traced.
 
 ### Run time
 
-That CI run took 34 minutes (34 min 6 s) on 8 cores, over the 30-minute aim and inside the
-45-minute ceiling. The run before it, on the same circuits, took 28 min 45 s. It runs 18
-conversions (nine of them for the 1.0 V stretch row), the power bench's own conversion, the plate
-bench and four benches of 40 mismatch samples each. Every conversion finished on the first
-solver setting, in 540 to 620 s of CPU each with eight at once (422 to 531 s in the run before). A conversion at typical, span
-0.5, schematic, takes 345 s of one core (three at once on a lightly loaded machine, note
-"Conversion run time"), inside its 6-minute budget.
+That CI run took 52 minutes (51 min 39 s) on 8 cores, over the 45-minute ceiling. The run
+before it, on the same circuits and benches, took 34 min 6 s. It runs 18 conversions (nine of
+them for the 1.0 V stretch row), the power bench's own conversion, the plate bench and four
+benches of 40 mismatch samples each. Every conversion finished on the first solver setting, in
+722 to 1053 s of CPU each with eight at once, against 540 to 620 s in the run before. Why the
+same conversions took longer has not been traced. A conversion at typical, span 0.5, schematic,
+took 345 s of one core in an earlier measurement (three at once on a lightly loaded machine,
+note "Conversion run time"), inside its 6-minute budget.
 
 ### Mismatch
 
